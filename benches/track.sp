@@ -1,0 +1,33 @@
+* kunra follower dc error from 0.15 V to VDD-0.15 V
+.include spice/kunra.spice
+.csparam supply={vdd}
+
+* supplies and reference
+Vdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Iref avdd ibias 10u
+
+* test port, held in normal mode
+Ratest atest 0 1Meg
+Vrst tm_rst_n 0 0
+Vclk tm_clk 0 0
+Vdin tm_din 0 0
+Vupd tm_upd 0 0
+Rdout tm_dout 0 1Meg
+
+* unity-gain follower
+Vin src 0 {vdd/2}
+Rsrc src inp 1k
+Cload out 0 2p
+xdut avdd 0 dvdd ibias inp out out atest tm_rst_n tm_clk tm_din tm_upd tm_dout kunra
+
+.control
+set wr_vecnames
+set wr_singlescale
+save src out
+let first = 0.15
+let last = supply - 0.15
+dc Vin $&first $&last 10m
+wrdata track.txt v(src) v(out)
+.endc
+.end

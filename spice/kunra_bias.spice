@@ -1,0 +1,53 @@
+* kunra_bias
+.subckt kunra_bias avdd avss ibias ncas ntail pbias ptail pload vswn vswp
+
+* reference, cascoded diode (ibias is the nbias net)
+XMR0 rc ibias avss avss sg13_hv_nmos w=10.3u l=12u ng=1
+XMR1 ibias ncas rc avss sg13_hv_nmos w=10u l=1u ng=1
+
+* nmos cascode gate from a weak diode, holds MB1 and MB2 just above vdsat
+XMPC ncas pbias avdd avdd sg13_hv_pmos w=8u l=2u ng=1
+XMNC ncas ncas avss avss sg13_hv_nmos w=2u l=14u ng=1
+
+* pmos source gate
+* no cascode on this sink: with one, ncas at 0 V would hold every branch at zero current
+XMB0 pbias ibias avss avss sg13_hv_nmos w=10.3u l=12u ng=1
+XMP0 pbias pbias avdd avdd sg13_hv_pmos w=16u l=2u ng=1
+
+* tail gates, five tail units at 5 uA each side
+XMTS ntail pbias avdd avdd sg13_hv_pmos w=8u l=2u ng=1
+XMTN ntail ntail avss avss sg13_hv_nmos w=10u l=4u ng=5
+XMB2 pt0 ibias avss avss sg13_hv_nmos w=5.15u l=12u ng=1
+XMB3 ptail ncas pt0 avss sg13_hv_nmos w=10u l=1u ng=1
+XMTP ptail ptail avdd avdd sg13_hv_pmos w=30u l=4u ng=5
+
+* output load gate, 1:20 to MO2
+XMB4 pl0 ibias avss avss sg13_hv_nmos w=5.15u l=12u ng=1
+XMB5 pload ncas pl0 avss sg13_hv_nmos w=10u l=1u ng=1
+XMPL pload pload avdd avdd sg13_hv_pmos w=5u l=1u ng=1
+
+* n switch reference: switch replica at Ib on eleven tail units
+* eleven units fed with ten units' current sit just inside triode, so the
+* drop below the replica tracks vdsat(tail); the resistor adds the margin
+XMSS vswn pbias avdd avdd sg13_hv_pmos w=16u l=2u ng=1
+XMSR vswn vswn xsn avss sg13_hv_nmos w=20u l=2u ng=2
+XRSN xsn ysn avss rppd w=1u l=19u b=0
+XMSN ysn ntail avss avss sg13_hv_nmos w=22u l=4u ng=11
+
+* p switch reference, mirror image referred to avdd
+XMB6 sp0 ibias avss avss sg13_hv_nmos w=10.3u l=12u ng=1
+XMB7 vswp ncas sp0 avss sg13_hv_nmos w=10u l=1u ng=1
+XMSQ vswp vswp xsp avdd sg13_hv_pmos w=40u l=2u ng=4
+XRSP ysp xsp avss rppd w=1u l=19u b=0
+XMSP ysp ptail avdd avdd sg13_hv_pmos w=66u l=4u ng=11
+
+* wire loads
+XW1 ibias avss cparasitic c=10f
+XW2 ncas avss cparasitic c=20f
+XW3 pbias avss cparasitic c=20f
+XW4 ntail avss cparasitic c=10f
+XW5 ptail avss cparasitic c=10f
+XW6 pload avss cparasitic c=10f
+XW7 vswn avss cparasitic c=10f
+XW8 vswp avss cparasitic c=10f
+.ends kunra_bias
