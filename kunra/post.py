@@ -40,13 +40,25 @@ def loop():
         figure(f"pm_{point}_deg", pm)
 
 
+# a switch reads up to about 1e-4 above its tail, because the tail is taken as
+# ten times one unit device; clip that, but refuse a share that is really wrong
+SHARE_TOLERANCE = 1e-3
+
+
+def switch_share(current, tail):
+    share = current / tail
+    if np.any(share < -SHARE_TOLERANCE) or np.any(share > 1 + SHARE_TOLERANCE):
+        raise ValueError("switch share outside 0..1: the switch or tail current is wrong")
+    return np.clip(share, 0.0, 1.0)
+
+
 def switch_figures(prefix=""):
     data = read_wrdata(run_file("switch.txt"))
     vcm, iswn, iswp, itn, itp, inpair, ippair = require(
         data, "v-sweep", "iswn", "iswp", "itn", "itp", "inpair", "ippair"
     )
-    f_share = np.clip(iswn / itn, 0.0, 1.0)
-    g_share = np.clip(iswp / itp, 0.0, 1.0)
+    f_share = switch_share(iswn, itn)
+    g_share = switch_share(iswp, itp)
     low = transition_point(vcm, f_share, 0.5)
     high = transition_point(vcm, g_share, 0.5)
     figure(prefix + "transition_n_v", low)

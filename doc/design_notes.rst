@@ -1,0 +1,87 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was brought up, with its
+cause and the change that fixed it. Runs named ``signoff sim`` are on the
+schematic at the corner given; scratch runs used the same blocks and models in
+decks that are not kept.
+
+Zero-current state of the bias
+------------------------------
+
+The loop bench gave a loop gain of 0.03 at low frequency at ss_cold and
+ff_cold with the input at 0.05 V (``signoff sim ... loop``). The operating point
+had the ibias pin at 16 V and every branch off. The sink that makes pbias was
+cascoded by ncas, and ncas comes from a PMOS source on pbias, so with all
+currents at zero the cascode stayed off and held them there. The pbias sink
+MB0 now has no cascode. Its current follows nbias alone, and the zero state no
+longer exists.
+
+Phase margin with the planned nulling resistor
+----------------------------------------------
+
+With Rz = 1.8 kOhm the phase margin at tt fell to 56 degrees near 0.9 V, where
+the N switch hands over and gm peaks (scratch loop sweep, 33 common-modes). The
+zero sat near 200 MHz and did nothing for the second pole near 55 MHz. Rz is
+now about 4 kOhm, which puts the left half-plane zero near the second pole. The
+least margin over the common-mode sweep is 77 degrees at tt and 72 degrees at
+ff_cold.
+
+Summing mirror pole
+-------------------
+
+The first top mirror (MS at W/L 16/1, cascodes MC at 32/1) had its pole at
+36.7 MHz at the bottom rail, 2.4 times the highest GBW at tt (stage bench).
+The cascode gates load the mirror node through Rb, and the long devices load
+it directly. MS and MC are now 8/0.5 and the bottom cascodes MD 8/1. The pole
+is 92.8 MHz at tt, and the ratio is at least 5.28 at every corner, with
+ff_cold the lowest.
+
+Offset of the degenerated mirror
+--------------------------------
+
+With the small mirror and its 9 kOhm degeneration drawn 1 um wide, the offset
+sigma at VDD-0.1 V was 3.07 mV at tt over 40 samples. Scratch runs that kept
+mismatch in one group of devices at a time (40 seeds, tt, mirror 16/0.5) split
+the sigma at VDD-0.1 V into 1.13 mV from the pairs, 0.91 mV from the
+degeneration resistors, 1.26 mV from MS, 0.74 mV from MB and 0.41 mV from the
+cascodes and Rb. The resistors are now 2 um by 69 um, the same value with four
+times the area. The sigma at VDD-0.1 V is 2.45 mV at ss_cold (offset bench,
+40 samples).
+
+Top mirror cascode bias
+-----------------------
+
+A fixed pcas cannot hold MS and MC in saturation over the whole 15 to 55 uA
+range of the mirror with degeneration present. By hand calculation, avdd-pcas
+must exceed 1.78 V at 55 uA and stay below 1.59 V at 15 uA. The cascode gates
+are therefore self-biased through Rb (10 kOhm) below the mirror node, and the
+bias block makes no pcas.
+
+Bottom sources at the edge of triode
+------------------------------------
+
+At VDD-0.05 V the bottom cascodes carry the full 35 uA, and MB2 sat at a Vds of
+0.38 V against a vdsat of 0.39 V at tt (scratch operating point). The ncas
+diode is now 2/14, which lifts ncas by about 60 mV. MB2 then has about 0.43 V,
+and s1 keeps about 0.25 V above the P-side drains at the bottom rail.
+
+Loop bench against the follower
+-------------------------------
+
+The first follower comparison took the loop gain back out of the closed loop
+as H/(1-H). The follower gain is 1.000006 at 1 kHz because the common-mode
+gain adds to it, so the loop gain came out negative. The bench now compares
+the follower's closed-loop bandwidth with the one predicted from the loop
+bench, T/(1+T). They agree within 0.8 % at tt.
+
+Operating point convergence
+---------------------------
+
+At most benches and corners ngspice's direct operating point, gmin stepping
+and source stepping fail, and the operating point comes from ngspice's
+transient fallback, which signoff reports as a note. A nodeset at the exact
+solution converges directly, and nodesets from rounded voltages do not. This
+is not fixed. The latch and powerup benches show that the circuit reaches its
+normal state from a forced latched start and from a supply ramp at every
+corner.
