@@ -112,7 +112,8 @@ carries vdd/2 - vcm and the AC stimulus, so the output sits at mid-supply and
 drives the real inverting input. Inputs come through 1 kOhm, the load is 2 pF,
 and supply current is read from a transient. Every block carries estimated
 wire loads (the kit's cparasitic), and the kit computes junction areas from w,
-l and ng (an operating-point print at tt shows cjd = 1.46 fF and cjs = 2.92 fF
+l and ng (an operating-point print of the schematic at tt, from a scratch deck,
+shows cjd = 1.46 fF and cjs = 2.92 fF
 on MN1 at VDD-0.05 V).
 
 | Bench | Figures |
