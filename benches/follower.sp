@@ -3,35 +3,39 @@
 
 * supplies and reference
 Vdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
 Iref avdd ibias 10u
 Iref2 avdd ibias2 10u
 
-* test port, held in normal mode
-Ratest atest 0 1Meg
-Vrst tm_rst_n 0 0
-Vclk tm_clk 0 0
-Vdin tm_din 0 0
-Vupd tm_upd 0 0
-Rdout tm_dout 0 1Meg
-
-* closed follower
+* closed follower, switch paths sensed, copies off
 Vin src 0 dc {vdd/2} ac 1
 Rsrc src inp 1k
 Cload out 0 2p
-xfollower avdd 0 dvdd ibias inp out out atest tm_rst_n tm_clk tm_din tm_upd tm_dout kunra
+Vswn avdd sense_swn 0
+Vswp sense_swp 0 0
+xfollower avdd 0 ibias inp out out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc kunra_core
 
 * broken loop, as in the loop bench
 Vcm cm 0 {vdd/2}
 Rsrc2 cm inp2 1k
 Vbrk out2 inn2 dc 0 ac 0
 Cload2 out2 0 2p
-xloop avdd 0 dvdd ibias2 inp2 inn2 out2 atest tm_rst_n tm_clk tm_din tm_upd tm_dout kunra
+Vswn2 avdd sense_swn2 0
+Vswp2 sense_swp2 0 0
+xloop avdd 0 ibias2 inp2 inn2 out2 sense_swn2 sense_swp2 0 avdd 0 avdd 0 avdd 0 avdd ncc2 pcc2
++ kunra_core
 
 .control
 set wr_vecnames
 set wr_singlescale
-save out src out2 inn2
+save out src out2 inn2 Vswn#branch Vswp#branch Vswn2#branch Vswp2#branch
+op
+let iswn = i(Vswn)
+let iswp = i(Vswp)
+wrdata state_follower.txt iswn iswp
+let iswn = i(Vswn2)
+let iswp = i(Vswp2)
+wrdata state_loop.txt iswn iswp
+setplot const
 ac dec 40 1k 1g
 let h = v(out)/v(src)
 wrdata follower.txt h

@@ -6,29 +6,23 @@
 
 * supplies and reference
 Vdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
 Iref avdd ibias 10u
 
-* test port, held in normal mode
-Ratest atest 0 1Meg
-Vrst tm_rst_n 0 0
-Vclk tm_clk 0 0
-Vdin tm_din 0 0
-Vupd tm_upd 0 0
-Rdout tm_dout 0 1Meg
+* switch paths sensed, copies off
+Vswn avdd sense_swn 0
+Vswp sense_swp 0 0
+xdut avdd 0 ibias inp inn out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc kunra_core
 
 * loop broken at inn, output held at mid-supply
 Vcm cm 0 {vcm}
 Rsrc cm inp 1k
 Vbrk out inn dc {vdd/2-vcm} ac 1
 Cload out 0 2p
-xdut avdd 0 dvdd ibias inp inn out atest tm_rst_n tm_clk tm_din tm_upd tm_dout kunra
 
 .control
 set wr_vecnames
 set wr_singlescale
-save out inn
-
+save out inn Vswn#branch Vswp#branch
 let points = vector(3)
 let points[0] = 0.05
 let points[1] = supply/2
@@ -38,6 +32,16 @@ foreach point low mid high
   let level = points[k]
   alterparam vcm = $&level
   reset
+
+  * switch state at the operating point the ac run solves again
+  op
+  let iswn = i(Vswn)
+  let iswp = i(Vswp)
+  wrdata state_{$point}.txt iswn iswp
+  let gm_rz = @n.xdut.xoutput.xmo1.nsg13_hv_nmos[gm] * @n.xdut.xoutput.xrz.nr1[r0]
+  echo gm_rz_{$point} = $&gm_rz
+  setplot const
+
   ac dec 40 1k 1g
   let t = -v(out)/v(inn)
   wrdata loop_{$point}.txt t

@@ -4,30 +4,25 @@
 
 * supplies and reference
 Vdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
 Iref avdd ibias 10u
 
-* test port, held in normal mode
-Ratest atest 0 1Meg
-Vrst tm_rst_n 0 0
-Vclk tm_clk 0 0
-Vdin tm_din 0 0
-Vupd tm_upd 0 0
-Rdout tm_dout 0 1Meg
-
-* unity-gain follower
+* unity-gain follower, switch paths sensed, copies off
 Vin src 0 {vdd/2}
 Rsrc src inp 1k
 Cload out 0 2p
-xdut avdd 0 dvdd ibias inp out out atest tm_rst_n tm_clk tm_din tm_upd tm_dout kunra
+Vswn avdd sense_swn 0
+Vswp sense_swp 0 0
+xdut avdd 0 ibias inp out out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc kunra_core
 
 .control
 set wr_vecnames
 set wr_singlescale
-save src out
+save src out Vswn#branch Vswp#branch
 let first = 0.15
 let last = supply - 0.15
 dc Vin $&first $&last 10m
-wrdata track.txt v(src) v(out)
+let iswn = i(Vswn)
+let iswp = i(Vswp)
+wrdata track.txt v(src) v(out) iswn iswp
 .endc
 .end

@@ -79,9 +79,23 @@ Operating point convergence
 ---------------------------
 
 At most benches and corners ngspice's direct operating point, gmin stepping
-and source stepping fail, and the operating point comes from ngspice's
-transient fallback, which signoff reports as a note. A nodeset at the exact
-solution converges directly, and nodesets from rounded voltages do not. This
-is not fixed. The latch and powerup benches show that the circuit reaches its
-normal state from a forced latched start and from a supply ramp at every
-corner.
+and source stepping failed, and the operating point came from ngspice's
+transient fallback. With both switch gates tied off, the same point converged
+by gmin stepping, so the switch loop was what stopped Newton. A scratch copy of
+the offset deck at ss_cold (three common-modes, nominal models and mismatch
+seeds 3 and 7) still fell back to the transient at every point with
+``itl1=1000``, with ``gminsteps=100``, with ``gmin=1e-15``, with tighter
+``abstol`` and ``vntol``, and with ``method=trap``. With ``rshunt=1e12``, which
+puts 1 TOhm from every node to ground (3 pA at 3 V), every point converged
+without the fallback, directly at ss_cold and by gmin stepping at tt, ss_hot
+and ff_cold, and the offsets moved by less than 1 uV. The option is now part
+of ``[spice]`` in signoff/kunra.toml. It is a simulator setting and leaves the
+circuit unchanged.
+
+A point found by the fallback could still sit in the latched state, so every
+bench that takes a figure from an operating point or a DC sweep also writes
+both switch currents at each of its points, read through 0 V sources on the
+sense ports of kunra_input. The rows ``switch_state_*`` hold the smaller of the
+two at or below 0.1 Ib at every corner and in every mismatch sample. An ac
+analysis solves its operating point again, so the benches run ``op`` just
+before each ac run. Both use the same algorithm from the same start.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed. Each finding is listed with
 the case that failed, its severity, the change made and the test or run that
 covers it in this project. Figures are from ``signoff run signoff/kunra.toml``
-on the schematic (kind models, four corners).
+(kind models, four corners) with the input stage simulated from its extracted
+layout, unless a row says otherwise.
 
 Plan review
 -----------
@@ -33,7 +34,8 @@ Plan review
      - blocks a binding row
      - Pairs sized from simulated gm at 5 and 20 uA, Ib = 10 uA, output stage
        at 100 uA.
-     - Row gm_flatness (stage bench, input-stage gm over common-mode, at most
+     - Row input_gm_flatness in signoff/kunra_input.toml (inputgm bench on
+       the extracted input stage, input-stage gm over common-mode, at most
        1.35 at every corner). Loop bench at ss_hot, VDD/2.
    * - R3
      - A second stable state of the switch loop with both switches on and the
@@ -65,7 +67,9 @@ Plan review
        half-plane at ss_hot with res bcs.
      - minor
      - Rz about 4 kOhm, near four times 1/gm(MO1).
-     - Loop bench at ss_hot with res bcs, a crossing outside CI, not run yet.
+     - Row nulling_resistor (loop bench, gm(MO1)·Rz at least 1.1 at every
+       corner). Loop bench at the crossing ss_hot with res bcs, recorded in
+       the Crossings description.
    * - R7
      - The loop bench left out the inverting-input load, so the phase margin
        read high.
@@ -113,3 +117,86 @@ list until its part exists.
      - Most significant bit first, tm_dout in the same order, worked sequence
        for 001.
      - Register bench with that sequence; not built yet.
+
+Review of the first release
+---------------------------
+
+The first release was reviewed against its own figures and run logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 10 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Operating point
+     - At ss_cold every offset and track sample, and several benches at one
+       corner or more, reached their operating point only through ngspice's
+       transient fallback, so a figure could come from the latched state.
+     - blocks a binding row
+     - ``rshunt=1e12`` in the simulator options; every point now converges
+       without the fallback (Design notes, section Operating point
+       convergence). Every bench that takes a figure from an operating point
+       or a DC sweep writes both switch currents at each point.
+     - Rows ``switch_state_*`` (smaller switch current at most 0.1 Ib) on
+       loop, cmsweep, dcgain, offset, track, stage, shifted, follower, copy
+       and inputgm at every corner, and on the 40 samples of offset and track.
+   * - Stretch rows
+     - gbw_flatness_stretch is missed and test_pin_copy has no bench.
+     - minor
+     - Both stand on the pending list with their figures.
+     - cmsweep bench; the testpin bench comes with the test mux.
+   * - Nulling resistor
+     - Rz is about four times 1/gm(MO1), where the first plan put it near
+       1/gm, and no figure showed gm(MO1)·Rz.
+     - minor
+     - Rz is kept, because its left half-plane zero near the second pole
+       buys phase margin (Design notes, section Phase margin with the
+       planned nulling resistor).
+     - Loop bench prints gm_rz_low, gm_rz_mid and gm_rz_high at every
+       corner. Row nulling_resistor.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - Benches that read device currents inside kunra_input by name stop
+       once the layout is extracted, because extraction renumbers devices.
+     - blocks a binding row
+     - kunra_input brings the supply-side sources of both switch paths, of
+       both mirror outputs and of one unit of each tail out as sense ports.
+       kunra ties them to their rails, and benches instance kunra_core with
+       a 0 V source on each. tn and tp are labelled in the layout.
+     - Every bench runs on the extracted input stage in CI. The latch bench
+       starts from ``.ic`` on tn of the extracted core.
+   * - R9
+     - The code matrix at transistor level is far over the CPU budget.
+     - blocks the test-mode rows
+     - Full matrix on the RTL in Icarus, reduced changes at transistor level.
+     - Not built yet (test mode), listed on the pending list.
+   * - R10
+     - Rows on idd within 2 % of normal cannot hold when a switch is forced,
+       and each single-pair code works only inside a common-mode window.
+     - blocks a row
+     - Supply current judged against the settled value of the new code,
+       pair currents inside each window.
+     - Not built yet (modes bench), listed on the pending list.
+   * - R11
+     - No net could bias a PMOS cascode on the tail copy.
+     - minor
+     - kunra_bias makes ncc and pcc from replicas of the copy stacks.
+     - Rows copy_n and copy_p (copy bench, copy against one tail unit with
+       the pin held from 0.5 V to 2.5 V, at most 5 % at every corner), and
+       the copy current table in the Test mode description.

@@ -1,9 +1,10 @@
 Test mode
 =========
 
-The test mode is not built yet. This page holds the rules that its register,
-level shifters and mux must follow, so that the register bench, the modes bench
-and the tester all use one definition.
+The register, level shifters and mux of the test mode are not built yet. The
+tail copies that the mux will route to atest are part of kunra_input already.
+This page holds the rules that the rest must follow, so that the register
+bench, the modes bench and the tester all use one definition.
 
 Codes
 -----
@@ -56,3 +57,47 @@ bench therefore also holds the state with both lines high.
 Rows that come with the test mode, at every corner: the pair and switch
 currents in each code, the atest current with its sign against a coarse limit,
 and idd within 2 % of normal 5 us after every change of code.
+
+Tail copies
+-----------
+
+Each copy is one unit of its tail array (MTNC in the N tail, MTPC in the P
+tail), so it carries one tenth of the tail current. A cascode sits on each
+copy, and its gate is the switch: the mux will drive gcn between ncc and avss,
+and gcp between pcc and avdd. No switch is in series with the copied current.
+Until the mux exists, kunra ties gcn to avss and gcp to avdd, and the copies
+carry no current.
+
+kunra_bias makes ncc and pcc from replicas of the copy stacks. A replica tail
+of 1.1 units fed one unit's current sits at the edge of triode and tracks the
+vdsat of the tail, and a diode-connected cascode replica above it, run at
+about ten times the current density of the real cascode, adds the margin. The
+N copy unit then sits near 0.36 V, and the P copy unit 0.23 V to 0.30 V below
+avdd, so both stacks stay saturated with atest held anywhere from 0.5 V to
+2.5 V at 3.0 V. The two replicas add 2.05 uA to the supply current at tt.
+
+The copy bench holds both copy drains at the pin voltage with the cascode
+gates on their biases and compares each copy with the sensed unit 0 of its
+tail. The table gives the copy current in uA and its error against the tail
+unit, from ``signoff run signoff/kunra.toml`` with the input stage extracted.
+
+=======  =====  ==========  ===========  ==========  ===========
+Corner   Pin    N copy      N error      P copy      P error
+=======  =====  ==========  ===========  ==========  ===========
+ss_cold  0.5 V  0.994 uA    -0.98 %      0.969 uA    -0.46 %
+ss_cold  1.5 V  0.995 uA    -0.91 %      0.969 uA    -0.47 %
+ss_cold  2.5 V  0.996 uA    -0.84 %      0.969 uA    -0.47 %
+ss_hot   0.5 V  0.997 uA    -1.01 %      0.974 uA    -0.40 %
+ss_hot   1.5 V  0.998 uA    -0.94 %      0.974 uA    -0.40 %
+ss_hot   2.5 V  0.998 uA    -0.88 %      0.974 uA    -0.41 %
+tt       1.5 V  1.000 uA    -1.64 %      0.972 uA    -0.54 %
+ff_cold  0.5 V  1.005 uA    -2.25 %      0.970 uA    -0.64 %
+ff_cold  2.5 V  1.007 uA    -2.12 %      0.969 uA    -0.66 %
+=======  =====  ==========  ===========  ==========  ===========
+
+The N error is almost all systematic. The copy unit sits near 0.36 V while
+the tail node tn sits at 0.5 V to 0.85 V, and the hv NMOS current still rises
+by about 5 %/V there. Mismatch between a copy and its tail is not simulated.
+From the kit's mismatch figures, one N unit against the mean of ten gives a
+sigma of about 2 % (P about 0.8 %). With the copy gates off, the pin current
+is below 7 pA at tt and ss_hot (scratch operating point, not kept).

@@ -293,6 +293,14 @@ def transition_point(x, i, level):
     return float(_interpolate(x[k - 1], x[k], i[k - 1], i[k], level))
 
 
+def switch_state(iswn, iswp):
+    """Largest over a set of points of the smaller of the two switch currents."""
+    iswn = _vector("iswn", iswn)
+    iswp = _vector("iswp", iswp)
+    _same_length(iswn=iswn, iswp=iswp)
+    return float(np.max(np.minimum(np.abs(iswn), np.abs(iswp))))
+
+
 def loop_product_max(f_share, g_share, gain=9.0):
     """Largest gain * f * g over a sweep of two switch shares."""
     f_share = _vector("f_share", f_share)

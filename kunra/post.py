@@ -12,6 +12,7 @@ from kunra.measure import (
     pole_frequency,
     ratio_max_min,
     settle_time,
+    switch_state,
     transition_point,
     unity_gain,
     value_at,
@@ -31,7 +32,19 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def state(*names):
+    """switch_state_ua over every point of the named files."""
+    iswn = []
+    iswp = []
+    for name in names:
+        n_current, p_current = require(read_wrdata(run_file(name)), "iswn", "iswp")
+        iswn.append(n_current)
+        iswp.append(p_current)
+    figure("switch_state_ua", switch_state(np.concatenate(iswn), np.concatenate(iswp)) * 1e6)
+
+
 def loop():
+    state(*(f"state_{point}.txt" for point in COMMON_MODES))
     for point in COMMON_MODES:
         data = read_wrdata(run_file(f"loop_{point}.txt"))
         freq, gain = require(data, "frequency", "t")
@@ -73,6 +86,7 @@ def switch_figures(prefix=""):
 
 def cmsweep():
     switch_figures()
+    state("switch.txt", *(f"state_{k}.txt" for k in range(64)))
     gbw = []
     pm = []
     for k in range(64):
@@ -91,6 +105,7 @@ def supply():
 
 
 def dcgain():
+    state(*(f"state_{k}.txt" for k in range(32)))
     gains = []
     for k in range(32):
         data = read_wrdata(run_file(f"gain_{k}.txt"))
@@ -99,7 +114,12 @@ def dcgain():
     figure("gain_min_db", worst(gains, "min"))
 
 
+def offset():
+    state(*(f"state_{point}.txt" for point in COMMON_MODES))
+
+
 def track():
+    state("track.txt")
     source, out = require(read_wrdata(run_file("track.txt")), "v(src)", "v(out)")
     error = window_max_abs_error(source, out, source, 0.15, supply() - 0.15)
     figure("track_err_mv", error * 1e3)
@@ -138,11 +158,7 @@ def latch():
 
 
 def stage():
-    (gm,) = require(read_wrdata(run_file("gm.txt")), "gm")
-    gm = np.abs(gm)
-    figure("gm_min_us", worst(gm, "min") * 1e6)
-    figure("gm_max_us", worst(gm, "max") * 1e6)
-    figure("gm_ratio", ratio_max_min(gm))
+    state("state_mirror.txt", *(f"state_{point}.txt" for point in COMMON_MODES))
     freq, mirror = require(read_wrdata(run_file("mirror.txt")), "frequency", "h")
     pole = pole_frequency(freq, mirror)
     gbw = []
@@ -154,11 +170,45 @@ def stage():
     figure("pole_ratio", pole / worst(gbw, "max"))
 
 
+def inputgm():
+    state("state_plus.txt", "state_minus.txt")
+    (gm,) = require(read_wrdata(run_file("gm.txt")), "gm")
+    gm = np.abs(gm)
+    figure("gm_min_us", worst(gm, "min") * 1e6)
+    figure("gm_max_us", worst(gm, "max") * 1e6)
+    figure("gm_ratio", ratio_max_min(gm))
+
+
 def shifted():
     switch_figures()
+    state("switch.txt")
+
+
+COPY_PIN_RANGE = (0.5, 2.5)
+
+
+def copy():
+    state("copy.txt")
+    data = read_wrdata(run_file("copy.txt"))
+    pin, icn, icp, itn, itp = require(data, "v-sweep", "icn", "icp", "itn", "itp")
+    low, high = COPY_PIN_RANGE
+    for side, current, unit in (("n", icn, itn), ("p", icp, itp)):
+        # a reversed sense source or a dead tail reads as a unit at or below zero
+        if np.any(unit <= 0):
+            raise ValueError(f"{side} tail unit current is not positive")
+
+        # the tail is ten units, so one tenth of it is the sensed unit
+        ratio = current / unit
+        error = window_max_abs_error(pin, ratio, np.ones_like(ratio), low, high)
+        figure(f"copy_{side}_err_pct", error * 100)
+        figure(f"copy_{side}_low_ua", value_at(pin, current, low) * 1e6)
+        figure(f"copy_{side}_high_ua", value_at(pin, current, high) * 1e6)
+        figure(f"tail_{side}_ua", worst(10 * unit, "min") * 1e6)
 
 
 def follower():
+    state("state_follower.txt", "state_loop.txt")
+
     # the follower's own gain carries the common-mode gain, so compare closed-loop
     # responses rather than a loop gain taken back out of it
     freq, closed = require(read_wrdata(run_file("follower.txt")), "frequency", "h")
@@ -182,13 +232,16 @@ BENCHES = {
     "loop": loop,
     "cmsweep": cmsweep,
     "dcgain": dcgain,
+    "offset": offset,
     "track": track,
     "idd": idd,
     "ramp": ramp,
     "powerup": powerup,
     "latch": latch,
     "stage": stage,
+    "inputgm": inputgm,
     "shifted": shifted,
+    "copy": copy,
     "follower": follower,
 }
 

@@ -1,5 +1,5 @@
 * kunra_bias
-.subckt kunra_bias avdd avss ibias ncas ntail pbias ptail pload vswn vswp
+.subckt kunra_bias avdd avss ibias ncas ntail pbias ptail pload vswn vswp ncc pcc
 
 * reference, cascoded diode (ibias is the nbias net)
 XMR0 rc ibias avss avss sg13_hv_nmos w=10.3u l=12u ng=1
@@ -41,6 +41,25 @@ XMSQ vswp vswp xsp avdd sg13_hv_pmos w=40u l=2u ng=4
 XRSP ysp xsp avss rppd w=1u l=19u b=0
 XMSP ysp ptail avdd avdd sg13_hv_pmos w=66u l=4u ng=11
 
+* n copy cascode gate, replica of the copy stack
+* 1.1 tail units fed one unit's current sit just inside triode and track
+* vdsat(tail), and the cascode replica at twelve times the density of XMCN
+* adds about 0.15 V, which holds the copy unit near 0.36 V and keeps XMCN
+* saturated down to a pin at 0.3 V
+XMCS ncc pbias avdd avdd sg13_hv_pmos w=1.6u l=2u ng=1
+XMCD ncc ncc xcn avss sg13_hv_nmos w=1u l=3u ng=1
+XMNR xcn ntail avss avss sg13_hv_nmos w=2.2u l=4u ng=1
+
+* p copy cascode gate, mirror image referred to avdd
+* the cascode replica at eight times the density of XMCP leaves the copy unit
+* 0.23 V to 0.30 V, and XMCP at least 0.2 V with the pin at 2.5 V at 3.0 V
+* XMB8 is 1.15 um wide to sink one p tail unit's current (0.98 uA), because a
+* 1.03 um sink loses about 12 % to the narrow-width effect
+XMB8 pc0 ibias avss avss sg13_hv_nmos w=1.15u l=12u ng=1
+XMB9 pcc ncas pc0 avss sg13_hv_nmos w=2u l=1u ng=1
+XMPD pcc pcc xcp avdd sg13_hv_pmos w=3u l=2u ng=1
+XMPR xcp ptail avdd avdd sg13_hv_pmos w=6.6u l=4u ng=1
+
 * wire loads
 XW1 ibias avss cparasitic c=10f
 XW2 ncas avss cparasitic c=20f
@@ -50,4 +69,6 @@ XW5 ptail avss cparasitic c=10f
 XW6 pload avss cparasitic c=10f
 XW7 vswn avss cparasitic c=10f
 XW8 vswp avss cparasitic c=10f
+XW9 ncc avss cparasitic c=5f
+XW10 pcc avss cparasitic c=5f
 .ends kunra_bias

@@ -1,5 +1,6 @@
 * kunra_input
 .subckt kunra_input avdd avss inp inn ibias pbias ntail ptail vswn vswp dn1 dn2 dp1 dp2
++ sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp gcn gcp tcn tcp
 
 * n pair, 5 uA each in the middle, 20 uA at the top rail
 XMN1 dn1 inn tn avss sg13_hv_nmos w=12u l=4u ng=2
@@ -10,7 +11,8 @@ XMP1 dp1 inn tp tp sg13_hv_pmos w=24u l=2u ng=4
 XMP2 dp2 inp tp tp sg13_hv_pmos w=24u l=2u ng=4
 
 * n tail, ten units
-XMTN0 tn ntail avss avss sg13_hv_nmos w=2u l=4u ng=1
+* unit 0 returns through its own sense port
+XMTN0 tn ntail sense_tn avss sg13_hv_nmos w=2u l=4u ng=1
 XMTN1 tn ntail avss avss sg13_hv_nmos w=2u l=4u ng=1
 XMTN2 tn ntail avss avss sg13_hv_nmos w=2u l=4u ng=1
 XMTN3 tn ntail avss avss sg13_hv_nmos w=2u l=4u ng=1
@@ -22,7 +24,7 @@ XMTN8 tn ntail avss avss sg13_hv_nmos w=2u l=4u ng=1
 XMTN9 tn ntail avss avss sg13_hv_nmos w=2u l=4u ng=1
 
 * p tail, ten units
-XMTP0 tp ptail avdd avdd sg13_hv_pmos w=6u l=4u ng=1
+XMTP0 tp ptail sense_tp avdd sg13_hv_pmos w=6u l=4u ng=1
 XMTP1 tp ptail avdd avdd sg13_hv_pmos w=6u l=4u ng=1
 XMTP2 tp ptail avdd avdd sg13_hv_pmos w=6u l=4u ng=1
 XMTP3 tp ptail avdd avdd sg13_hv_pmos w=6u l=4u ng=1
@@ -39,8 +41,8 @@ XMSWN swn vswn tn avss sg13_hv_nmos w=20u l=2u ng=2
 * pmos 1:3 mirror from the n switch into the p tail
 * the limiters sit under every mirror source at the same triode share, so the
 * ratio holds while the diode side caps near 1.13 Ib and the outputs near 3.4 Ib
-XLP0 lp0 pbias avdd avdd sg13_hv_pmos w=18.1u l=2u ng=1
-XLP1 lp1 pbias avdd avdd sg13_hv_pmos w=54.4u l=2u ng=4
+XLP0 lp0 pbias sense_swn avdd sg13_hv_pmos w=18.1u l=2u ng=2
+XLP1 lp1 pbias sense_mp avdd sg13_hv_pmos w=54.4u l=2u ng=4
 XMMP0 swn swn lp0 avdd sg13_hv_pmos w=30u l=2u ng=3
 XMMP1 tp swn lp1 avdd sg13_hv_pmos w=30u l=2u ng=3
 XMMP2 tp swn lp1 avdd sg13_hv_pmos w=30u l=2u ng=3
@@ -50,22 +52,17 @@ XMMP3 tp swn lp1 avdd sg13_hv_pmos w=30u l=2u ng=3
 XMSWP swp vswp tp avdd sg13_hv_pmos w=40u l=2u ng=4
 
 * nmos 1:3 mirror from the p switch into the n tail, limiters as above
-XLN0 ln0 ibias avss avss sg13_hv_nmos w=11.6u l=12u ng=1
-XLN1 ln1 ibias avss avss sg13_hv_nmos w=35u l=12u ng=4
+XLN0 ln0 ibias sense_swp avss sg13_hv_nmos w=11.6u l=12u ng=1
+XLN1 ln1 ibias sense_mn avss sg13_hv_nmos w=35u l=12u ng=2
 XMMN0 swp swp ln0 avss sg13_hv_nmos w=10u l=2u ng=1
 XMMN1 tn swp ln1 avss sg13_hv_nmos w=10u l=2u ng=1
 XMMN2 tn swp ln1 avss sg13_hv_nmos w=10u l=2u ng=1
 XMMN3 tn swp ln1 avss sg13_hv_nmos w=10u l=2u ng=1
 
-* wire loads
-XW1 tn avss cparasitic c=15f
-XW2 tp avss cparasitic c=15f
-XW3 swn avss cparasitic c=10f
-XW4 swp avss cparasitic c=10f
-XW5 dn1 avss cparasitic c=10f
-XW6 dn2 avss cparasitic c=10f
-XW7 dp1 avss cparasitic c=10f
-XW8 dp2 avss cparasitic c=10f
-XW9 inp avss cparasitic c=10f
-XW10 inn avss cparasitic c=10f
+* tail copies, one tail unit each
+* the cascode gates are the switches, so nothing sits in series with the copy
+XMTNC cn ntail avss avss sg13_hv_nmos w=2u l=4u ng=1
+XMCN tcn gcn cn avss sg13_hv_nmos w=4u l=1u ng=1
+XMTPC cp ptail avdd avdd sg13_hv_pmos w=6u l=4u ng=1
+XMCP tcp gcp cp avdd sg13_hv_pmos w=12u l=1u ng=2
 .ends kunra_input

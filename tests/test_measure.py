@@ -343,3 +343,23 @@ def test_loop_product_max_both_orders():
 def test_loop_product_max_bad_input(f, g, gain):
     with pytest.raises(ValueError):
         m.loop_product_max(f, g, gain)
+
+
+def test_switch_state_both_orders():
+    # one switch off at every point but the middle one, where the smaller is 0.4
+    iswn = [10.0, 0.4, 1e-5]
+    iswp = [1e-5, 0.7, 10.0]
+    assert m.switch_state(iswn, iswp) == pytest.approx(0.4)
+    assert m.switch_state(iswp, iswn) == pytest.approx(0.4)
+    assert m.switch_state(iswn[::-1], iswp[::-1]) == pytest.approx(0.4)
+    # a current read with the other sign counts by its size
+    assert m.switch_state([-2.0, 5.0], [3.0, 1.0]) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize(
+    "iswn, iswp",
+    [([], []), ([1.0, 2.0], [1.0]), ([1.0, NAN], [1.0, 1.0]), ([[1.0]], [[1.0]])],
+)
+def test_switch_state_bad_input(iswn, iswp):
+    with pytest.raises(ValueError):
+        m.switch_state(iswn, iswp)

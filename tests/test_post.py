@@ -93,8 +93,26 @@ def write_loop(directory, name, fc, pm, per_decade=40):
 
 # bench files, each with its known figures
 
-def make_loop(d, gbw=(16e6, 14e6, 15e6), pm=(78, 79, 81)):
-    expected = {}
+def make_states(d, names, peak=0, rows=1, level=0.3e-6):
+    """Switch currents at operating points; one point of one file has both switches on.
+
+    The other points alternate which switch is off, so a worst taken from one
+    switch alone, or from the larger of the two, is caught.
+    """
+    for k, name in enumerate(names):
+        iswn = np.full(rows, 9.7e-6)
+        iswp = np.full(rows, 2e-11 * (k + 1))
+        if k % 2:
+            iswn, iswp = iswp, iswn
+        if k == peak:
+            pair = (level, 1.5 * level) if k % 2 else (1.5 * level, level)
+            iswn[rows // 2], iswp[rows // 2] = pair
+        write(d, name, ("avdd", np.full(rows, 3.3)), ("iswn", iswn), ("iswp", iswp))
+    return {"switch_state_ua": level * 1e6}
+
+
+def make_loop(d, gbw=(16e6, 14e6, 15e6), pm=(78, 79, 81), peak=1):
+    expected = make_states(d, [f"state_{point}.txt" for point in POINTS], peak)
     for point, fc, margin in zip(POINTS, gbw, pm):
         write_loop(d, f"loop_{point}.txt", fc, margin)
         expected[f"gbw_{point}_mhz"] = fc / 1e6
@@ -117,6 +135,7 @@ def make_switch(d, vdd=3.3, g_top=1.0):
         ("itn", itn), ("itp", itp), ("inpair", inpair), ("ippair", ippair),
     )
     # both shares are nonzero only on 1.5..1.6 V, their product peaks at 1.55 V
+    state = np.max(np.minimum(iswn, g_share * itp))
     return {
         "transition_n_v": 1.0,
         "transition_p_v": 2.3,
@@ -126,6 +145,7 @@ def make_switch(d, vdd=3.3, g_top=1.0):
         "n_pair_max_ua": 40.2,
         "p_pair_min_ua": 0.5,
         "p_pair_max_ua": 38.5,
+        "switch_state_ua": state * 1e6,
     }
 
 
@@ -141,6 +161,9 @@ def make_cmsweep(d, reverse=False):
     for k in range(64):
         write_loop(d, f"cm_{k}.txt", gbw[k], pm[k], per_decade=20)
     expected = make_switch(d)
+    # one ac point has both switches further on than anywhere on the dc sweep
+    names = [f"state_{k}.txt" for k in range(64)]
+    expected.update(make_states(d, names, peak=63 if reverse else 0, level=2e-6))
     expected.update(gbw_ratio=1.5, gbw_min_mhz=10.0, gbw_max_mhz=15.0, pm_min_deg=50.0)
     return expected
 
@@ -151,10 +174,16 @@ def make_dcgain(d, reverse=False):
     a0[0], a0[15] = 1e5, 2e5
     if reverse:
         a0 = a0[::-1]
+    expected = make_states(d, [f"state_{k}.txt" for k in range(32)], peak=0 if reverse else 31)
     for k in range(32):
         # a pole at 0.1 Hz: the gain at 1 Hz is 20 dB under that at 10 mHz
         write(d, f"gain_{k}.txt", ("frequency", freq), ("t", a0[k] / (1 + 1j * freq / 0.1)))
-    return {"gain_min_db": 100 - 10 * math.log10(1.01)}
+    expected["gain_min_db"] = 100 - 10 * math.log10(1.01)
+    return expected
+
+
+def make_offset(d, peak=2):
+    return make_states(d, [f"state_{point}.txt" for point in POINTS], peak)
 
 
 def make_track(d, peak="last", vdd=3.3):
@@ -165,8 +194,12 @@ def make_track(d, peak="last", vdd=3.3):
     error[vin == 1.5] = -3e-3
     error[vin == (0.15 if peak == "first" else round(vdd - 0.15, 10))] = 4.5e-3
     error[(vin < 0.15) | (vin > vdd - 0.15 + 1e-9)] = 30e-3
-    write(d, "track.txt", ("v-sweep", vin), ("v(src)", vin), ("v(out)", vin - error))
-    return {"track_err_mv": 4.5}
+    # the n switch hands over near 1 V, the p switch near 2.3 V; both conduct a little at 1.6 V
+    iswn = np.interp(vin, [0.5, 1.6, 1.61], [10e-6, 0.2e-6, 1e-11])
+    iswp = np.interp(vin, [1.59, 1.6, 2.8], [1e-11, 0.25e-6, 10e-6])
+    write(d, "track.txt", ("v-sweep", vin), ("v(src)", vin), ("v(out)", vin - error),
+          ("iswn", iswn), ("iswp", iswp))
+    return {"switch_state_ua": 0.2, "track_err_mv": 4.5}
 
 
 def make_idd(d, levels=(240e-6, 230e-6, 250e-6)):
@@ -223,28 +256,59 @@ def make_latch(d):
     return {"iswn_start_ua": 11.5, "iswn_ua": 1.25, "iswp_ua": 9.3}
 
 
-def make_stage(d, reverse=False):
+def make_inputgm(d, reverse=False):
+    expected = make_states(d, ["state_plus.txt", "state_minus.txt"], peak=1 if reverse else 0, rows=4)
     vcm = np.round(np.arange(0.05, 3.25 + 1e-9, 0.01), 10)
     gm = -np.interp(vcm, [0.05, 3.25], [100e-6, 125e-6])  # i(Vs1) runs negative
+    if reverse:
+        gm = gm[::-1]
+    write(d, "gm.txt", ("v-sweep", vcm), ("gm", gm))
+    expected.update(gm_min_us=100.0, gm_max_us=125.0, gm_ratio=1.25)
+    return expected
+
+
+def make_stage(d, reverse=False):
+    names = ["state_mirror.txt"] + [f"state_{point}.txt" for point in POINTS]
+    expected = make_states(d, names, peak=3 if reverse else 0)
     gbw = (16.5e6, 14e6, 15e6)
     if reverse:
-        gm, gbw = gm[::-1], gbw[::-1]
-    write(d, "gm.txt", ("v-sweep", vcm), ("gm", gm))
+        gbw = gbw[::-1]
     freq = ac_grid(40, 1e3, 1e10)
     write(d, "mirror.txt", ("frequency", freq), ("h", 0.915 / (1 + 1j * freq / 90e6)))
     for point, fc in zip(POINTS, gbw):
         write_loop(d, f"loop_{point}.txt", fc, 75)
-    return {
-        "gm_min_us": 100.0,
-        "gm_max_us": 125.0,
-        "gm_ratio": 1.25,
-        "mirror_pole_mhz": 90.0,
-        "gbw_max_mhz": 16.5,
-        "pole_ratio": 90 / 16.5,
-    }
+    expected.update(mirror_pole_mhz=90.0, gbw_max_mhz=16.5, pole_ratio=90 / 16.5)
+    return expected
+
+
+def make_copy(d, reverse=False):
+    pin = np.round(np.arange(0.5, 2.5 + 1e-9, 0.01), 10)
+    itn = np.full(pin.size, 1.0e-6)
+    itp = np.full(pin.size, 0.97e-6)
+    # the n copy 3 % low at the low end of the pin, the p copy 1 % high at the top
+    icn = itn * np.interp(pin, [0.5, 1.0], [0.97, 0.99])
+    icp = itp * np.interp(pin, [2.0, 2.5], [1.0, 1.01])
+    errors = {"n": 3.0, "p": 1.0}
+    if reverse:
+        icn, icp, itn, itp = icp, icn, itp, itn
+        errors = {"n": 1.0, "p": 3.0}
+    # one point with both switches part on
+    iswn = np.interp(pin, [0.5, 2.5], [2e-11, 3e-11])
+    iswp = np.full(pin.size, 9.6e-6)
+    iswn[100], iswp[100] = 0.5e-6, 0.3e-6
+    write(d, "copy.txt", ("v-sweep", pin), ("icn", icn), ("icp", icp), ("itn", itn), ("itp", itp),
+          ("iswn", iswn), ("iswp", iswp))
+    expected = {"switch_state_ua": 0.3}
+    for side, current, unit in (("n", icn, itn), ("p", icp, itp)):
+        expected[f"copy_{side}_err_pct"] = errors[side]
+        expected[f"copy_{side}_low_ua"] = current[0] * 1e6
+        expected[f"copy_{side}_high_ua"] = current[-1] * 1e6
+        expected[f"tail_{side}_ua"] = unit[0] * 1e7
+    return expected
 
 
 def make_follower(d, loop_freq=None):
+    expected = make_states(d, ["state_follower.txt", "state_loop.txt"], peak=1)
     freq = ac_grid(40, 1e3, 1e9)
     # follower: second order, zeta 0.5, its peak on the 10 MHz sample
     zeta = 0.5
@@ -259,27 +323,31 @@ def make_follower(d, loop_freq=None):
     bw_loop = p1 * (1 + a0)
     peak = -20 * math.log10(2 * zeta * math.sqrt(1 - zeta**2))
     peak_loop = 20 * math.log10(a0 / (1 + a0))
-    return {
-        "bw_follower_mhz": bw / 1e6,
-        "bw_loop_mhz": bw_loop / 1e6,
-        "bw_diff_pct": (bw / bw_loop - 1) * 100,
-        "peak_follower_db": peak,
-        "peak_loop_db": peak_loop,
-        "peak_diff_db": peak - peak_loop,
-    }
+    expected.update(
+        bw_follower_mhz=bw / 1e6,
+        bw_loop_mhz=bw_loop / 1e6,
+        bw_diff_pct=(bw / bw_loop - 1) * 100,
+        peak_follower_db=peak,
+        peak_loop_db=peak_loop,
+        peak_diff_db=peak - peak_loop,
+    )
+    return expected
 
 
 MAKERS = {
     "loop": make_loop,
     "cmsweep": make_cmsweep,
     "dcgain": make_dcgain,
+    "offset": make_offset,
     "track": make_track,
     "idd": make_idd,
     "ramp": make_ramp,
     "powerup": make_powerup,
     "latch": make_latch,
     "stage": make_stage,
+    "inputgm": make_inputgm,
     "shifted": make_switch,
+    "copy": make_copy,
     "follower": make_follower,
 }
 
@@ -291,7 +359,7 @@ def test_loop(run_dir, capsys, reverse):
     gbw, pm = (16e6, 14e6, 15e6), (78, 79, 81)
     if reverse:
         gbw, pm = gbw[::-1], pm[::-1]
-    expected = make_loop(run_dir, gbw, pm)
+    expected = make_loop(run_dir, gbw, pm, peak=2 if reverse else 0)
     post.loop()
     loose = {name: PM if name.startswith("pm") else GBW for name in expected}
     check(figures(capsys), expected, loose=loose)
@@ -308,6 +376,7 @@ def test_loop_needs_phase(run_dir):
 @pytest.mark.parametrize("prefix", ["", "shifted_"])
 def test_switch_figures(run_dir, capsys, prefix):
     expected = make_switch(run_dir)
+    del expected["switch_state_ua"]
     post.switch_figures(prefix)
     check(figures(capsys), {prefix + k: v for k, v in expected.items()})
 
@@ -347,6 +416,20 @@ def test_dcgain(run_dir, capsys, reverse):
     expected = make_dcgain(run_dir, reverse)
     post.dcgain()
     check(figures(capsys), expected)
+
+
+@pytest.mark.parametrize("peak", [0, 2])
+def test_offset(run_dir, capsys, peak):
+    expected = make_offset(run_dir, peak)
+    post.offset()
+    check(figures(capsys), expected)
+
+
+def test_state_needs_both_switches(run_dir):
+    make_offset(run_dir)
+    write(run_dir, "state_mid.txt", ("avdd", [3.3]), ("iswn", [1e-11]))
+    with pytest.raises(ValueError, match="missing vector"):
+        post.offset()
 
 
 @pytest.mark.parametrize("peak", ["first", "last"])
@@ -394,11 +477,35 @@ def test_latch(run_dir, capsys):
 
 
 @pytest.mark.parametrize("reverse", [False, True])
+def test_inputgm(run_dir, capsys, reverse):
+    expected = make_inputgm(run_dir, reverse)
+    post.inputgm()
+    check(figures(capsys), expected)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
 def test_stage(run_dir, capsys, reverse):
     expected = make_stage(run_dir, reverse)
     post.stage()
     loose = dict(mirror_pole_mhz=GBW, gbw_max_mhz=GBW, pole_ratio=GBW)
     check(figures(capsys), expected, loose=loose)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_copy(run_dir, capsys, reverse):
+    expected = make_copy(run_dir, reverse)
+    post.copy()
+    check(figures(capsys), expected)
+
+
+def test_copy_reversed_sense(run_dir):
+    make_copy(run_dir)
+    data = read_wrdata(run_dir / "copy.txt")
+    data["itp"] = -data["itp"]
+    write(run_dir, "copy.txt", *[(name, data[name]) for name in
+                                ("v-sweep", "icn", "icp", "itn", "itp", "iswn", "iswp")])
+    with pytest.raises(ValueError, match="not positive"):
+        post.copy()
 
 
 def test_follower(run_dir, capsys):
@@ -421,6 +528,15 @@ def test_follower_frequency_mismatch(run_dir):
 
 BROKEN = [
     ("loop", "loop_high.txt", "t"),
+    ("loop", "state_mid.txt", "iswp"),
+    ("offset", "state_low.txt", "iswn"),
+    ("cmsweep", "state_40.txt", "iswn"),
+    ("dcgain", "state_0.txt", "iswp"),
+    ("track", "track.txt", "iswn"),
+    ("stage", "state_mirror.txt", "iswn"),
+    ("inputgm", "gm.txt", "gm"),
+    ("inputgm", "state_minus.txt", "iswp"),
+    ("follower", "state_loop.txt", "iswp"),
     ("cmsweep", "cm_63.txt", "t"),
     ("cmsweep", "switch.txt", "itp"),
     ("dcgain", "gain_31.txt", "t"),
@@ -429,10 +545,10 @@ BROKEN = [
     ("ramp", "ramp.txt", "v(src)"),
     ("powerup", "powerup_high.txt", "v(avdd)"),
     ("latch", "latch.txt", "iswp"),
-    ("stage", "gm.txt", "gm"),
     ("stage", "mirror.txt", "h"),
     ("stage", "loop_mid.txt", "t"),
     ("shifted", "switch.txt", "ippair"),
+    ("copy", "copy.txt", "icp"),
     ("follower", "follower.txt", "h"),
     ("follower", "loop.txt", "t"),
 ]
@@ -476,11 +592,21 @@ def test_truncated_file(run_dir, bench, name, vector):
 
 # the figures the sign-off rows read, and the command line
 
+# figures that the decks print themselves
+DECK_FIGURES = {
+    "loop.gm_rz_mid",
+    "offset.vos_low_mv",
+    "offset.vos_mid_mv",
+    "offset.vos_high_mv",
+}
+
+
 def spec_figures():
     rows = []
     for path in sorted((ROOT / "signoff").glob("*.toml")):
         rows += tomllib.loads(path.read_text()).get("spec", [])
-    return sorted({row["figure"] for row in rows if row["figure"].split(".")[0] in post.BENCHES})
+    figures = {row["figure"] for row in rows if row["figure"].split(".")[0] in post.BENCHES}
+    return sorted(figures - DECK_FIGURES)
 
 
 @pytest.mark.parametrize("figure", spec_figures())

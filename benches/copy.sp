@@ -1,0 +1,39 @@
+* kunra tail copies against their tail units over the test-pin range
+.include spice/kunra.spice
+
+* supplies and reference
+Vdd avdd 0 {vdd}
+Iref avdd ibias 10u
+
+* switch paths and one unit of each tail sensed, copy cascode gates on their biases
+Vswn avdd sense_swn 0
+Vswp sense_swp 0 0
+Vtn sense_tn 0 0
+Vtp avdd sense_tp 0
+xdut avdd 0 ibias inp out out sense_swn sense_swp 0 avdd sense_tn sense_tp
++ ncc pcc tcn tcp ncc pcc kunra_core
+
+* unity-gain follower, input at mid-supply
+Vcm cm 0 {vdd/2}
+Rsrc cm inp 1k
+Cload out 0 2p
+
+* both copy drains held on the test pin, each through its own sense source
+Vpin pin 0 0.5
+Vcn pin tcn 0
+Vcp tcp pin 0
+
+.control
+set wr_vecnames
+set wr_singlescale
+save Vcn#branch Vcp#branch Vtn#branch Vtp#branch Vswn#branch Vswp#branch
+dc Vpin 0.5 2.5 10m
+let icn = i(Vcn)
+let icp = i(Vcp)
+let itn = i(Vtn)
+let itp = i(Vtp)
+let iswn = i(Vswn)
+let iswp = i(Vswp)
+wrdata copy.txt icn icp itn itp iswn iswp
+.endc
+.end

@@ -27,11 +27,12 @@ stage follow.
 
 | Block | File | Contents |
 |---|---|---|
-| kunra_bias | spice/kunra_bias.spice | cascoded 10 uA reference diode, gate voltages for every source and cascode, replica switch references vswn and vswp |
-| kunra_input | spice/kunra_input.spice | N pair (12/4) and P pair (24/2), ten-unit tails, switches MSWN and MSWP, two 1:3 mirrors with limiters |
+| kunra_bias | spice/kunra_bias.spice | cascoded 10 uA reference diode, gate voltages for every source and cascode, replica switch references vswn and vswp, replica biases ncc and pcc of the tail-copy cascodes |
+| kunra_input | spice/kunra_input.spice, layout/kunra_input.py | N pair (12/4) and P pair (24/2), ten-unit tails, switches MSWN and MSWP, two 1:3 mirrors with limiters, one-tenth tail copies MTNC and MTPC with their cascodes; drawn, and simulated from its extracted layout |
 | kunra_summing | spice/kunra_summing.spice | degenerated PMOS top mirror with self-biased cascodes, 35 uA NMOS bottom sources and cascodes |
 | kunra_output | spice/kunra_output.spice | NMOS common source at 100 uA, PMOS load, Cc = 1.0 pF cap_cmim, Rz about 4 kOhm rppd |
-| kunra | spice/kunra.spice | top level with the final port list |
+| kunra_core | spice/kunra.spice | the four blocks wired, with the sense ports, copy cascode gates and copy drains of kunra_input brought out for benches |
+| kunra | spice/kunra.spice | top level with the final port list; ties the sense ports to their rails and the copy cascode gates off |
 
 ## Ports
 
@@ -48,50 +49,100 @@ stage follow.
 
 The test register, level shifters and test mux are not built yet, so dvdd,
 atest and the tm_* ports are present on kunra and unconnected inside. Their
-rules are in doc/test_mode.rst.
+rules, and the tail copies that the mux will route to atest, are in
+doc/test_mode.rst.
+
+kunra_input has ports of its own beyond the signal path. Every current that a
+row reads is taken at one of them, because extraction renumbers the devices
+inside the block.
+
+| Port | Function | Tied in kunra to |
+|---|---|---|
+| sense_swn, sense_swp | sources of the diode-side limiters, so they carry I(MSWN) and I(MSWP) | avdd, avss |
+| sense_mp, sense_mn | sources of the output-side limiters of the two 1:3 mirrors | avdd, avss |
+| sense_tn, sense_tp | sources of unit 0 of the N and P tails | avss, avdd |
+| gcn, gcp | gates of the copy cascodes, which switch the copies | avss, avdd |
+| tcn, tcp | drains of the copy cascodes | avss, avdd |
 
 ## Results
 
-All figures below come from the schematic (no layout is extracted yet), from
-`signoff run signoff/kunra.toml` (verdict SIGNOFF OPEN), the run that `make test`
-and CI make, at the
-corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and
-ff_cold (3.6 V, -20 C). Offset and tracking use 40 mismatch samples at ss_cold.
+The figures below come from `signoff run signoff/kunra.toml` and
+`signoff run signoff/kunra_input.toml`, the runs that `make test` and CI make,
+at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C)
+and ff_cold (3.6 V, -20 C). In signoff/kunra.toml the input stage is simulated
+from its extracted layout (capacitance only) and the bias, summing and output
+blocks from their schematics with estimated wire loads; signoff labels these
+rows "on the schematic", because three of the four blocks have no layout. The
+rows of signoff/kunra_input.toml are on the extracted input stage alone.
+Offset and tracking use 40 mismatch samples at ss_cold.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| GBW into 2 pF at 0.05 V, VDD/2, VDD-0.05 V | at least 8 MHz | 11.1 MHz | ss_hot, VDD/2 |
-| Phase margin at the same three common-modes | at least 55 deg | 74.5 deg | ff_cold, 0.05 V |
-| Least phase margin over the 64-point common-mode sweep | at least 55 deg | 72.6 deg | ff_cold |
-| GBW maximum over minimum, 0.05 V to VDD-0.05 V | at most 1.35 | 1.22 | ss_cold |
-| GBW maximum over minimum, stretch | at most 1.1 | 1.22 (missed) | ss_cold |
-| DC open-loop gain, 0.1 V to VDD-0.1 V | at least 65 dB | 89.6 dB | ss_hot |
-| Offset sigma at 0.1 V, VDD/2, VDD-0.1 V, 40 samples | at most 3 mV | 1.37, 1.97, 2.45 mV | ss_cold |
-| Follower DC error, 0.15 V to VDD-0.15 V, 40 samples | at most 12 mV | 7.9 mV | ss_cold |
-| Supply current, reference included | at most 350 uA | 238 uA | tt |
-| Follower error on the 200 us ramp | at most 12 mV | 1.19 mV at tt, 1.31 mV worst | ff_cold |
-| Start-up after avdd ramps in 10 us | at most 20 us | 1.03 us | ss_cold |
-| Mirror pole over highest GBW (review R1) | at least 5 | 5.28 | ff_cold |
-| Input-stage gm maximum over minimum (review R2) | at most 1.35 | 1.25 | ff_cold |
-| 9·f·g of the switch loop, references nominal and 50 mV inward (review R5) | at most 0.1 | below 1e-6 | ss_hot |
-| I(MSWN) 5 us after a forced latched start (review R3) | at most 1 uA | below 1e-16 uA | ss_hot |
-| Follower bandwidth against the loop bench (review R7) | at most 5 % | 0.81 % | tt |
+| Row | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| GBW into 2 pF at 0.05 V, VDD/2, VDD-0.05 V | at least 8 MHz | 11.06 MHz | ss_hot, VDD/2 | input stage extracted |
+| Phase margin at the same three common-modes | at least 55 deg | 73.7 deg | ff_cold, 0.05 V | input stage extracted |
+| Least phase margin over the 64-point common-mode sweep | at least 55 deg | 71.9 deg | ff_cold | input stage extracted |
+| GBW maximum over minimum, 0.05 V to VDD-0.05 V | at most 1.35 | 1.227 | ss_cold | input stage extracted |
+| GBW maximum over minimum, stretch | at most 1.1 | 1.227 (missed) | ss_cold | input stage extracted |
+| DC open-loop gain, 0.1 V to VDD-0.1 V | at least 65 dB | 89.6 dB | ss_hot | input stage extracted |
+| Offset sigma at 0.1 V, VDD/2, VDD-0.1 V, 40 samples | at most 3 mV | 1.78, 2.20, 2.63 mV | ss_cold | input stage extracted |
+| Follower DC error, 0.15 V to VDD-0.15 V, 40 samples | at most 12 mV | 6.40 mV | ss_cold, sample 9 | input stage extracted |
+| Supply current, reference included | at most 350 uA | 240.0 uA | tt | input stage extracted |
+| Follower error on the 200 us ramp | at most 12 mV | 1.19 mV at tt, 1.31 mV worst | ff_cold | input stage extracted |
+| Start-up after avdd ramps in 10 us | at most 20 us | 1.03 us | ss_cold | input stage extracted |
+| Input-stage gm maximum over minimum (review R2) | at most 1.35 | 1.252 | ff_cold | extracted |
+| Mirror pole over highest GBW (review R1) | at least 5 | 5.54 | ff_cold | input stage extracted |
+| 9·f·g of the switch loop, references nominal and 50 mV inward (review R5) | at most 0.1 | 4.3e-5 | ff_cold | input stage extracted |
+| I(MSWN) 5 us after a forced latched start (review R3) | at most 1 uA | 0.0049 uA | ss_hot | input stage extracted |
+| Follower bandwidth against the loop bench (review R7) | at most 5 % | 0.63 % | tt | input stage extracted |
+| gm(MO1)·Rz at VDD/2 (review R6) | at least 1.1 | 3.58 (4.33 at most) | ss_hot | input stage extracted |
+| Smaller switch current at every operating point, each bench | at most 1 uA | 6.5e-4 uA | ss_hot, shifted | input stage extracted |
+| Tail copy against its tail unit, pin 0.5 V to 2.5 V (N, P) | at most 5 % | 2.25 %, 0.66 % | ff_cold | input stage extracted |
+| LU.b and wide-line spacing, project's own script | 0 violations | 0 | drawn GDS | layout |
+| DRC (kit deck) and LVS of kunra_input | 0 errors, match | 0, match | drawn GDS | layout |
+
+Against the schematic of the input stage (`signoff sim signoff/kunra.toml loop
+offset --schematic`), the extracted core lowers GBW by 0.5 % to 1.8 % and
+phase margin by up to 1.1 deg. The offset sigma at ss_cold came out 1.44,
+1.87 and 2.36 mV on the schematic against 1.78, 2.20 and 2.63 mV extracted.
+Extraction renumbers the devices, so the two runs draw different samples. With
+two more draws of 40 (`--seed 2` and `--seed 3`) the sigma at VDD-0.1 V was
+2.29 and 3.43 mV extracted and 2.70 and 2.46 mV on the schematic, so the
+figure at VDD-0.1 V sits within the spread of a 40-sample estimate of the
+limit.
 
 Rows that are not met or whose part is not built yet are listed in
-signoff/pending, which CI prints. At most benches and corners the operating
-point is found only by ngspice's transient fallback, which signoff prints as a
-note; doc/design_notes.rst describes it.
+signoff/pending, which CI prints. doc/crossings.rst holds the runs at the
+crossings of the ranges, outside CI.
+
+## Layout
+
+![Drawn input stage](doc/kunra_input_layout.png)
+
+layout/kunra_input.py places the kit's SG13_dev PCells one at a time and
+writes build/layout/kunra_input.gds (52.1 um by 131.8 um). From the bottom:
+the NMOS limiters, MSWN beside the NMOS 1:3 mirror with its diode unit inside,
+the N tail array with its copy unit and cascode, the N pair and the P pair in
+common centroid (ABBA over BAAB, dummies at the row ends), the P pair in its
+own n-well tied to tp, then in the avdd well the P tail array with its copy,
+the PMOS 1:3 mirror, and the PMOS limiters beside MSWP. Substrate ties run
+between the rows. Metal2 buses run over the rows, Metal3 trunks on the left
+join the rows, every port is labelled on metal and tn and tp carry text
+labels for the benches that probe them.
 
 ## Running
 
 The kit must be installed under `$PDK_ROOT` (default /opt/pdk) with
-`PDK=ihp-sg13g2`, and ngspice 45 and signoff must be on the path. The Python
-packages are listed in requirements.txt.
+`PDK=ihp-sg13g2`, and ngspice 45, KLayout's DRC deck of the kit, Magic,
+Netgen and signoff must be on the path. The Python packages, the klayout
+module among them, are listed in requirements.txt.
 
 | Command | Action |
 |---|---|
+| `make layout` | builds build/layout/kunra_input.gds from layout/kunra_input.py |
+| `make layout-png` | also writes doc/kunra_input_layout.png |
 | `make sim` | follower on a slow rail-to-rail ramp and GBW against input common-mode at tt, writes doc/ramp_tt.png and doc/gbw_cm_tt.png |
-| `make test` | pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | pytest, then the layout and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make crossings` | the short benches at the crossings of the ranges (doc/crossings.rst), outside CI |
 
 `signoff` is the project's sign-off tool and is required to run the tests. It
 supplies the models, corners, seeds and cells to every bench, judges each
@@ -110,15 +161,20 @@ Every bench is a plain ngspice deck in benches/, post-processed by
 amplifier is measured with its loop broken at inn by a series source that
 carries vdd/2 - vcm and the AC stimulus, so the output sits at mid-supply and
 drives the real inverting input. Inputs come through 1 kOhm, the load is 2 pF,
-and supply current is read from a transient. Every block carries estimated
-wire loads (the kit's cparasitic), and the kit computes junction areas from w,
-l and ng (an operating-point print of the schematic at tt, from a scratch deck,
-shows cjd = 1.46 fF and cjs = 2.92 fF
-on MN1 at VDD-0.05 V).
+and supply current is read from a transient. Benches that read currents
+instance kunra_core with a 0 V source on each sense port. Every bench that
+takes a figure from an operating point or a DC sweep also writes both switch
+currents at each of its points and prints the largest of the smaller one as
+switch_state_ua, and the simulator runs with `rshunt=1e12`, which lets every
+operating point converge without ngspice's transient fallback
+(doc/design_notes.rst). The bias, summing and output blocks carry estimated
+wire loads (the kit's cparasitic), and the kit computes their junction areas
+from w, l and ng. The input stage carries the capacitance and junction areas
+extracted from its layout.
 
 | Bench | Figures |
 |---|---|
-| loop | GBW and phase margin at 0.05 V, VDD/2 and VDD-0.05 V |
+| loop | GBW and phase margin at 0.05 V, VDD/2 and VDD-0.05 V, gm(MO1)·Rz |
 | cmsweep | GBW ratio and least phase margin over 64 common-modes, transition points, 9·f·g, pair currents |
 | dcgain | least DC gain from 0.1 V to VDD-0.1 V |
 | offset | signed offset at 0.1 V, VDD/2 and VDD-0.1 V |
@@ -127,12 +183,26 @@ on MN1 at VDD-0.05 V).
 | ramp | follower error on a 0 to VDD ramp in 200 us |
 | powerup | settling after avdd ramps up in 10 us, input at three levels |
 | latch | switch currents 5 us after a forced start in the latched state |
-| stage | input-stage gm over common-mode, summing mirror pole over the highest GBW |
+| stage | summing mirror pole over the highest GBW |
+| inputgm | input-stage gm over common-mode, the block biased by kunra_bias and loaded by kunra_summing (signoff/kunra_input.toml) |
+| copy | each tail copy against its tail unit with the pin held from 0.5 V to 2.5 V, cascode gates on their biases |
+| rules | violations of LU.b and of the wide-line spacing in the drawn GDS, from layout/rules.py |
 | shifted | switch transitions with both references moved 50 mV inward |
 | follower | closed-loop bandwidth of the follower against the loop bench |
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. Its
+first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| swapped_switch_references | vswn and vswp swapped in the kunra_input instance of kunra_core | row switch_state_loop (both switches conduct at VDD/2; the GBW rows still pass) |
+| layout_mirror_diode | the diode unit of the NMOS 1:3 mirror drawn with its drain on tn | LVS of signoff/kunra_input.toml |
 
 ## Documents
 
 - doc/design_review.rst: findings of the plan's reviews and the test or run that covers each.
 - doc/design_notes.rst: design failures met so far, with cause and fix.
+- doc/crossings.rst: the short benches at the crossings of the ranges.
 - doc/test_mode.rst: codes, serial order and safety rules of the test mode.
