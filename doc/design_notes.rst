@@ -99,3 +99,24 @@ sense ports of kunra_input. The rows ``switch_state_*`` hold the smaller of the
 two at or below 0.1 Ib at every corner and in every mismatch sample. An ac
 analysis solves its operating point again, so the benches run ``op`` just
 before each ac run. Both use the same algorithm from the same start.
+
+Offset margin at the top rail
+-----------------------------
+
+With the input stage extracted, the offset sigma at VDD-0.1 V (ss_cold, 40
+samples) is 2.63 mV with signoff's seed, and 2.29 and 3.43 mV with
+``--seed 2`` and ``--seed 3``. The schematic gave 2.36, 2.70 and 2.46 mV for
+the same three seeds. The row is met, but a second draw of 40 samples can
+miss it. Scratch runs that kept mismatch in one group at a time (schematic,
+ss_cold, signoff's seed, mm_ok=0 on every other device) split the sigma at
+VDD-0.1 V into 1.96 mV from the summing mirror devices MS1 and MS2, 1.12 mV
+from the N pair, 0.76 mV from the degeneration resistors, 0.54 mV from MB1 and
+MB2 and 0.25 mV from the cascodes and Rb. The rest of the input stage, the
+bias and the output stage add less than 0.01 mV each.
+
+MS is 8/0.5 um so that the mirror pole stays above five times the highest
+GBW, and the least pole ratio is 5.54 (ff_cold). In scratch copies of the
+stage bench at ff_cold, MS at 16/1 um (four times the area, which would halve
+its share) brought the ratio to 3.40, and MS at 11.3/0.7 um (twice the area)
+to 4.59, both under the row's 5. More degeneration takes headroom from the N
+pair at the top rail. No change is made in this release.

@@ -188,7 +188,7 @@ COPY_PIN_RANGE = (0.5, 2.5)
 
 
 def copy():
-    state("copy.txt")
+    state("copy.txt", "copy_off.txt")
     data = read_wrdata(run_file("copy.txt"))
     pin, icn, icp, itn, itp = require(data, "v-sweep", "icn", "icp", "itn", "itp")
     low, high = COPY_PIN_RANGE
@@ -204,6 +204,9 @@ def copy():
         figure(f"copy_{side}_low_ua", value_at(pin, current, low) * 1e6)
         figure(f"copy_{side}_high_ua", value_at(pin, current, high) * 1e6)
         figure(f"tail_{side}_ua", worst(10 * unit, "min") * 1e6)
+
+    icn, icp = require(read_wrdata(run_file("copy_off.txt")), "icn", "icp")
+    figure("copy_off_na", worst(np.abs(np.concatenate([icn, icp])), "max") * 1e9)
 
 
 def follower():

@@ -289,21 +289,32 @@ def make_copy(d, reverse=False):
     icn = itn * np.interp(pin, [0.5, 1.0], [0.97, 0.99])
     icp = itp * np.interp(pin, [2.0, 2.5], [1.0, 1.01])
     errors = {"n": 3.0, "p": 1.0}
+    # copies off: leakage rising with the pin, the p side reaching 7 pA
+    off_n = np.interp(pin, [0.5, 2.5], [1e-12, 4e-12])
+    off_p = -np.interp(pin, [0.5, 2.5], [2e-12, 7e-12])
     if reverse:
         icn, icp, itn, itp = icp, icn, itp, itn
+        off_n, off_p = off_p, off_n
         errors = {"n": 1.0, "p": 3.0}
-    # one point with both switches part on
+
+    # one point with both switches part on, in the first sweep or, reversed, the second
     iswn = np.interp(pin, [0.5, 2.5], [2e-11, 3e-11])
     iswp = np.full(pin.size, 9.6e-6)
-    iswn[100], iswp[100] = 0.5e-6, 0.3e-6
+    part_on = iswn.copy(), iswp.copy()
+    part_on[0][100], part_on[1][100] = 0.5e-6, 0.3e-6
+    on, off = (part_on, (iswn, iswp)) if not reverse else ((iswn, iswp), part_on)
     write(d, "copy.txt", ("v-sweep", pin), ("icn", icn), ("icp", icp), ("itn", itn), ("itp", itp),
-          ("iswn", iswn), ("iswp", iswp))
+          ("iswn", on[0]), ("iswp", on[1]))
+    write(d, "copy_off.txt", ("v-sweep", pin), ("icn", off_n), ("icp", off_p),
+          ("iswn", off[0]), ("iswp", off[1]))
+
     expected = {"switch_state_ua": 0.3}
     for side, current, unit in (("n", icn, itn), ("p", icp, itp)):
         expected[f"copy_{side}_err_pct"] = errors[side]
         expected[f"copy_{side}_low_ua"] = current[0] * 1e6
         expected[f"copy_{side}_high_ua"] = current[-1] * 1e6
         expected[f"tail_{side}_ua"] = unit[0] * 1e7
+    expected["copy_off_na"] = 0.007
     return expected
 
 
@@ -549,6 +560,7 @@ BROKEN = [
     ("stage", "loop_mid.txt", "t"),
     ("shifted", "switch.txt", "ippair"),
     ("copy", "copy.txt", "icp"),
+    ("copy", "copy_off.txt", "icn"),
     ("follower", "follower.txt", "h"),
     ("follower", "loop.txt", "t"),
 ]
