@@ -121,7 +121,7 @@ list until its part exists.
 Review of the first release
 ---------------------------
 
-The first release was reviewed against its own figures and run logs.
+These findings on the first release come from its figures and run logs.
 
 .. list-table::
    :header-rows: 1
@@ -198,5 +198,6 @@ Review of the revised plan
      - minor
      - kunra_bias makes ncc and pcc from replicas of the copy stacks.
      - Rows copy_n and copy_p (copy bench, copy against one tail unit with
-       the pin held from 0.5 V to 2.5 V, at most 5 % at every corner), and
-       the copy current table in the Test mode description.
+       the pin held from 0.5 V to 2.5 V, at most 5 % at every corner), row
+       copy_off (pin current with the gates off, at most 1 nA), and the copy
+       current table in the Test mode description.

@@ -99,5 +99,6 @@ The N error is almost all systematic. The copy unit sits near 0.36 V while
 the tail node tn sits at 0.5 V to 0.85 V, and the hv NMOS current still rises
 by about 5 %/V there. Mismatch between a copy and its tail is not simulated.
 From the kit's mismatch figures, one N unit against the mean of ten gives a
-sigma of about 2 % (P about 0.8 %). With the copy gates off, the pin current
-is below 7 pA at tt and ss_hot (scratch operating point, not kept).
+sigma of about 2 % (P about 0.8 %). With each cascode gate on its off rail the
+same bench sweeps the pin again, and the largest pin current of either copy is
+6.2 pA (ss_hot, row copy_off).

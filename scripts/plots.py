@@ -29,7 +29,7 @@ def ramp_plot():
     bottom.plot(time[judged] * 1e6, (out[judged] - source[judged]) * 1e3)
     bottom.set_ylabel("output - input (mV)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle("Follower on a 0 to 3.3 V ramp in 200 us, tt, schematic\n"
+    figure.suptitle("Follower on a 0 to 3.3 V ramp in 200 us, tt, input stage extracted\n"
                     "signoff sim signoff/kunra.toml ramp --corner tt", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "ramp_tt.png", dpi=90)
@@ -55,7 +55,7 @@ def gbw_plot():
     bottom.axhline(55, color="red", linewidth=0.8)
     bottom.set_ylabel("phase margin (deg)")
     bottom.set_xlabel("input common-mode (V)")
-    figure.suptitle("GBW and phase margin into 2 pF against common-mode, tt, schematic\n"
+    figure.suptitle("GBW and phase margin into 2 pF against common-mode, tt, input stage extracted\n"
                     "signoff sim signoff/kunra.toml cmsweep --corner tt", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "gbw_cm_tt.png", dpi=90)

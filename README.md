@@ -97,6 +97,7 @@ Offset and tracking use 40 mismatch samples at ss_cold.
 | gm(MO1)·Rz at VDD/2 (review R6) | at least 1.1 | 3.58 (4.33 at most) | ss_hot | input stage extracted |
 | Smaller switch current at every operating point, each bench | at most 1 uA | 6.5e-4 uA | ss_hot, shifted | input stage extracted |
 | Tail copy against its tail unit, pin 0.5 V to 2.5 V (N, P) | at most 5 % | 2.25 %, 0.66 % | ff_cold | input stage extracted |
+| Test-pin current with both copies off | at most 1 nA | 6.2 pA | ss_hot | input stage extracted |
 | LU.b and wide-line spacing, project's own script | 0 violations | 0 | drawn GDS | layout |
 | DRC (kit deck) and LVS of kunra_input | 0 errors, match | 0, match | drawn GDS | layout |
 
@@ -185,7 +186,7 @@ extracted from its layout.
 | latch | switch currents 5 us after a forced start in the latched state |
 | stage | summing mirror pole over the highest GBW |
 | inputgm | input-stage gm over common-mode, the block biased by kunra_bias and loaded by kunra_summing (signoff/kunra_input.toml) |
-| copy | each tail copy against its tail unit with the pin held from 0.5 V to 2.5 V, cascode gates on their biases |
+| copy | each tail copy against its tail unit with the pin held from 0.5 V to 2.5 V, cascode gates on their biases, then the pin current with both gates off |
 | rules | violations of LU.b and of the wide-line spacing in the drawn GDS, from layout/rules.py |
 | shifted | switch transitions with both references moved 50 mV inward |
 | follower | closed-loop bandwidth of the follower against the loop bench |
