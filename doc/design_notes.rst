@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was brought up, with its
-cause and the change that fixed it. Runs named ``signoff sim`` are on the
-schematic at the corner given; scratch runs used the same blocks and models in
-decks that are not kept.
+Each entry is a failure met while the circuit was brought up, with its cause
+and the change that fixed it. The entries up to Loop bench against the
+follower come from the first release, where every run named ``signoff sim``
+was on the schematic at the corner given. The later entries name their view.
+Scratch runs used the same blocks and models in decks that are not kept.
 
 Zero-current state of the bias
 ------------------------------

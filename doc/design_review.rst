@@ -27,7 +27,7 @@ Plan review
        NMOS sources on the quiet nbias.
      - Row mirror_pole (stage bench): mirror pole at the bottom rail over the
        highest GBW of the three common-modes, at least 5 at every corner
-       (least 5.28, ff_cold). Loop bench at ss_hot.
+       (least 5.54, ff_cold). Loop bench at ss_hot.
    * - R2
      - gm1 taken from the square law in moderate inversion left GBW near
        7.5 MHz at ss_hot.
@@ -77,7 +77,7 @@ Plan review
      - Loop broken at inn by a series source carrying the DC offset and the
        AC stimulus.
      - Row loop_method (follower bench at tt): closed-loop bandwidth of the
-       follower against the one predicted by the loop bench, 0.8 %.
+       follower against the one predicted by the loop bench, 0.63 %.
 
 Second review
 -------------

@@ -71,10 +71,12 @@ carry no current.
 kunra_bias makes ncc and pcc from replicas of the copy stacks. A replica tail
 of 1.1 units fed one unit's current sits at the edge of triode and tracks the
 vdsat of the tail, and a diode-connected cascode replica above it, run at
-about ten times the current density of the real cascode, adds the margin. The
-N copy unit then sits near 0.36 V, and the P copy unit 0.23 V to 0.30 V below
-avdd, so both stacks stay saturated with atest held anywhere from 0.5 V to
-2.5 V at 3.0 V. The two replicas add 2.05 uA to the supply current at tt.
+about ten times the current density of the real cascode, adds the margin. In
+scratch operating points of the schematic, the N copy unit sits near 0.36 V
+and the P copy unit 0.23 V to 0.30 V below avdd, so both stacks stay
+saturated with atest held anywhere from 0.5 V to 2.5 V at 3.0 V. The two
+replicas add 2.05 uA to the supply current at tt (the same scratch points,
+with and without them).
 
 The copy bench holds both copy drains at the pin voltage with the cascode
 gates on their biases and compares each copy with the sensed unit 0 of its
