@@ -4,7 +4,7 @@ CORNERS_CROSSED := ss_cold_passives_fast,ss_hot_res_low,ff_hot_low_supply,ff_col
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all layout layout-png sim crossings test pytest signoff pending clean
+.PHONY: all layout layout-png rtl logic flow model model-records modes-matrix sim crossings test pytest signoff pending clean
 
 all: test
 
@@ -14,9 +14,35 @@ layout:
 layout-png: layout
 	$(PYTHON) layout/plot.py
 
-sim: layout
+rtl:
+	$(PYTHON) rtl/netlist.py
+
+logic:
+	$(PYTHON) rtl/logic.py
+
+flow:
+	$(PYTHON) flow/flow.py
+
+model: build/model/kunra.osdi
+
+build/model/kunra.osdi: model/kunra.va
+	mkdir -p build/model
+	openvaf model/kunra.va -o $@
+
+model-records: layout rtl
+	signoff sim model/records.toml model_step --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model/records
+
+modes-matrix: layout rtl
+	signoff sim records/modes_matrix.toml matrix_low matrix_mid matrix_high \
+		--corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/matrix
+
+sim: layout rtl
 	signoff sim signoff/kunra.toml ramp --corner tt
 	signoff sim signoff/kunra.toml cmsweep --corner tt
+	signoff sim signoff/kunra.toml loop --corner tt
+	signoff sim signoff/kunra.toml step --corner tt
+	signoff sim signoff/kunra.toml noise --corner tt
+	signoff sim signoff/kunra.toml psrr --corner tt
 	$(PYTHON) scripts/plots.py
 
 crossings: layout
@@ -30,7 +56,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout rtl model
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

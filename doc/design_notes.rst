@@ -121,3 +121,89 @@ stage bench at ff_cold, MS at 16/1 um (four times the area, which would halve
 its share) brought the ratio to 3.40, and MS at 11.3/0.7 um (twice the area)
 to 4.59, both under the row's 5. More degeneration takes headroom from the N
 pair at the top rail. No change is made in this release.
+
+Shifter state with dvdd dropped
+-------------------------------
+
+The first level shifter was a plain cross-coupled latch, biased only to come
+up inactive while avdd ramps. In the modes bench (``signoff sim
+signoff/kunra.toml modes_mid --corner tt``, schematic except the extracted
+input stage) dvdd was dropped in code 001, and the supply current stayed at
+278 uA, the value of 001, against 239 uA in normal mode: the latch kept its
+state with both inputs low. Each shifter now has a third branch that pulls its
+latch to the inactive side once both inputs are low. Its pull-up is a long
+PMOS on pbias, about 20 nA per shifter while dvdd is present. The row
+``modes_dvdd_absent_*`` holds the supply current after the drop within 2 % of
+normal mode, and the testmux bench checks the shifter output 4 us after dvdd
+drops with its line high.
+
+Switch path in a single-pair change
+-----------------------------------
+
+The rule of the design review (finding R10) keeps each switch path at or
+below 1.1 Ib through every code change. The first mux pulled the forced
+switch gate to its rail through a plain 1 um device, and I(MSWP) reached
+13.4 uA (1.34 Ib) on entering 001 at VDD/2, tt, for about 0.3 us (modes
+bench). The forced switch discharges its tail node, and the node's charge
+adds to the tail current. The force pulls now run through a device on ntail
+or ptail that passes about a tenth of a tail unit, so the gate and the tail
+node move over a few microseconds. That brought the peak to 10.7 uA at
+VDD/2.
+
+At VDD-0.05 V a reset from 010 still gave 13.4 uA. Both switch gates went
+back to their references at once. The mux then got one pair of transmission
+gates for each switch gate, and the hold on the switch that was off lasted
+about 2 us longer than the force on the other (a starved delay on ntail into
+a cap_cmim, then a long-channel inverter), on the reasoning that the 1:3
+mirror fed by the forced switch was still turning off. With a 7 um by 7 um
+capacitor the peak was 11.02 uA at VDD-0.05 V, ss_cold, and with 8 um by
+8 um 11.03 uA. The waveform showed the mirror off within 0.3 us, and the peak
+came when the held gate (gswp at avdd) closed onto vswp. Like the force, the
+transmission gate turned MSWP on at once, and tp, which sits near avdd in
+010 at the top rail with the P pair's n-well on it, discharged through the
+switch. A third attempt made the transmission gates close over about 1 us,
+their gates driven through devices on ntail and ptail into small cap_cmim.
+That brought the peak at VDD-0.05 V to 10.66 uA (ss_cold) but raised it at
+0.05 V and VDD/2 to 11.02 uA (tt), and the decks stopped at ff_cold, so it
+was taken out again. The delayed hold is kept. When the other single-pair
+code follows at once, the hold does not linger, because the new force starts
+slowly by itself, and the change then settles within 5 us (it took 6 us with
+the hold lingering). The peak stays at 11.03 uA (1.103 Ib) at VDD-0.05 V,
+ss_cold, after a reset from 010, and the row stands on the pending list.
+
+Floating switch gate from 001 to 010
+------------------------------------
+
+With the split transmission gates, the testmux bench at tt and the modes
+benches at VDD/2 and VDD-0.05 V stopped with "timestep too small" at node
+ibias about 2 us after a change from 001 to 010. The P hold then waited for
+the N hold to end, so for the 2 us of the N hold gswp was held by nothing:
+the N force had released and its transmission gates stayed open for the P
+request. A scratch run stopped just before the failure showed gswp drifting
+from avss to 1.3 V. The interlock now acts on each gate alone. The P hold
+waits only for the N force, which pulls the same gate the other way, and the
+P force waits for the N hold, so the two holds may overlap and no switch
+gate is left floating.
+
+Simulator tolerances of the test-mode decks
+-------------------------------------------
+
+Even so, the modes decks at ff_cold stopped with "timestep too small" at
+ibias, the first at VDD/2 just after the update edge of 001, and later the
+deck at VDD/2, tt, 2.3 us after leaving 001. Scratch copies of those decks,
+cut short after the failure, stopped at the same instant with gmin at
+1e-11 S or 1e-10 S, with itl4=100, with maxord=2 and with reltol=1e-3. Each
+of abstol=1e-10, vntol=1e-4, trtol=1 and a 20 ns limit on the time step
+let one copy through, but abstol and vntol each left another deck stopping
+in the full runs, and vntol=1e-4 turned the nanoampere figures of the testmux
+bench into solver noise (the shifters' static current read 673 nA to
+1345 nA against 93 nA). With ``method=trap`` the decks still stopped at
+ff_cold, and the switch peak at ss_cold read 12.5 uA against 10.5 uA with
+gear, and trtol=1 made the testmux figures noisy as vntol did. With gmin at
+1e-11 S and the 20 ns limit the modes decks still stopped at ff_cold at 0.05 V
+and VDD/2, and a 100 MOhm resistor across the bench's 10 uA reference source
+(its output resistance) let both through in scratch copies. The modes and
+testpin decks now set gmin to 1e-11 S, limit the time step to 20 ns and put
+100 MOhm across the reference, which moves the reference current by about
+0.2 %. The testmux deck sets gmin to 1e-11 S and has the same resistor. The
+other benches keep the defaults and an ideal reference source.

@@ -51,8 +51,11 @@ Plan review
        state.
      - breaks a function
      - One-hot mode register, forced-on gate released first, shifters inactive
-       without dvdd.
-     - Modes bench, which comes with the test mode and is not built yet.
+       without dvdd (also when dvdd drops with a line high).
+     - Modes benches (modes_low, modes_mid, modes_high) with the register at
+       transistor level, every corner: rows ``modes_switch_peak_*``,
+       ``modes_switch_state_*``, ``modes_idd_step_*`` and
+       ``modes_dvdd_absent_*``. Testmux bench: rest without dvdd, dvdd drop.
    * - R5
      - Switch transitions overlap at 3.0 V, where 9·f·g reaches 1.
      - breaks a function
@@ -82,10 +85,8 @@ Plan review
 Second review
 -------------
 
-The second review read the plan again, with the test mode in view. Its cases
-all concern parts that are not built yet, so each rule is written into the
-Test mode description (sections Serial order and Safety) and the case stands on the pending
-list until its part exists.
+The second review read the plan again, with the test mode in view. Each rule
+is written into the Test mode description.
 
 .. list-table::
    :header-rows: 1
@@ -101,22 +102,30 @@ list until its part exists.
        rises faster than it falls) connect avdd to avss through the mux.
      - breaks a function
      - Interlock of the two lines in the avdd domain after the shifters.
-     - Modes bench with both lines held high; not built yet.
+     - Testmux bench with both single-pair lines high (rows
+       testmux_both_lines, testmux_pulls_both_lines) and with the rising line
+       20 ns ahead of the falling one (rows testmux_interlock_np and
+       testmux_interlock_pn), every corner. The register cannot set both
+       lines after a reset, so that state is driven from kit buffers.
    * - 2
      - No binding row sees a test mode work, the switch loop unlatch, or
        9·f·g stay small.
      - breaks a function
-     - Rows latch_release, switch_loop and switch_loop_shifted added at every
-       corner; rows for the codes and the atest current come with the mux.
-     - Latch, cmsweep and shifted benches; modes and testpin benches not
-       built yet.
+     - Rows latch_release, switch_loop and switch_loop_shifted at every
+       corner, and rows for every code and for the atest current with its
+       sign.
+     - Latch, cmsweep and shifted benches. Modes benches (rows
+       ``modes_working_pair_*``, ``modes_starved_pair_*``, ``modes_follow_*``,
+       ``modes_atest_*``) and testpin bench.
    * - 3
      - The serial bit order of the mode code is undefined, so a tester and a
        register can disagree and select the wrong mode.
      - breaks a function
      - Most significant bit first, tm_dout in the same order, worked sequence
        for 001.
-     - Register bench with that sequence; not built yet.
+     - Register bench (rtl/kunra_testreg_tb.sv) drives that sequence for 001
+       and its reverse for 100 (row logic_bench). The testreg and modes decks
+       load the codes in the same order at transistor level.
 
 Review of the first release
 ---------------------------
@@ -145,10 +154,10 @@ These findings on the first release come from its figures and run logs.
        loop, cmsweep, dcgain, offset, track, stage, shifted, follower, copy
        and inputgm at every corner, and on the 40 samples of offset and track.
    * - Stretch rows
-     - gbw_flatness_stretch is missed and test_pin_copy has no bench.
+     - gbw_flatness_stretch is missed and test_pin_copy had no bench.
      - minor
-     - Both stand on the pending list with their figures.
-     - cmsweep bench; the testpin bench comes with the test mux.
+     - gbw_flatness_stretch stands on the pending list with its figure.
+     - cmsweep bench; testpin bench for test_pin_copy.
    * - Nulling resistor
      - Rz is about four times 1/gm(MO1), where the first plan put it near
        1/gm, and no figure showed gm(MO1)·Rz.
@@ -185,14 +194,22 @@ Review of the revised plan
      - The code matrix at transistor level is far over the CPU budget.
      - blocks the test-mode rows
      - Full matrix on the RTL in Icarus, reduced changes at transistor level.
-     - Not built yet (test mode), listed on the pending list.
+     - The logic bench runs every code, the reserved ones included, on the
+       RTL. The modes decks run eleven changes at transistor level in about
+       3 minutes of CPU each (tt and ss_cold). ``make modes-matrix`` runs all
+       56 code-to-code changes at transistor level. Its one run (tt and
+       ss_cold) stopped or ran out of time and gave no figures (Test mode
+       description, section Code matrix).
    * - R10
      - Rows on idd within 2 % of normal cannot hold when a switch is forced,
        and each single-pair code works only inside a common-mode window.
      - blocks a row
      - Supply current judged against the settled value of the new code,
        pair currents inside each window.
-     - Not built yet (modes bench), listed on the pending list.
+     - Modes benches at every corner: row ``modes_idd_step_*`` (supply
+       current 5 us after each change within 2 % of the code's settled
+       value), rows on the working and starved pair inside the windows of the
+       Test mode description, section Mode windows.
    * - R11
      - No net could bias a PMOS cascode on the tail copy.
      - minor

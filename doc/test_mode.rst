@@ -1,10 +1,12 @@
 Test mode
 =========
 
-The register, level shifters and mux of the test mode are not built yet. The
-tail copies that the mux will route to atest are part of kunra_input already.
-This page holds the rules that the rest must follow, so that the register
-bench, the modes bench and the tester all use one definition.
+The test mode lets a production tester run each input pair on its own and
+measure each tail current at the atest pin. A three-bit code is shifted into
+the test register on dvdd, four level shifters carry its one-hot mode lines to
+avdd, and the test mux acts on the switch gates and on the cascode gates of
+the two tail copies inside kunra_input. In normal mode every path of the mux
+is off and atest is open.
 
 Codes
 -----
@@ -21,6 +23,32 @@ Code   Mode            Analog action
 110    normal          reserved
 111    normal          reserved
 =====  ==============  ===========================================================
+
+Test register
+-------------
+
+kunra_testreg (rtl/kunra_testreg.sv) runs on dvdd from the kit's standard
+cells. It has a three-bit shift register and a one-hot mode register of four
+flops. Both are cleared by tm_rst_n, which is asynchronous and active low.
+The mode lines come straight from the mode flops, so the analog never sees a
+partly shifted code or a decode glitch.
+
+=========  =========  ==========================================================
+Port       Direction  Function
+=========  =========  ==========================================================
+tm_rst_n   input      clears both registers while low
+tm_clk     input      shift and update clock, rising edge, up to 10 MHz
+tm_din     input      serial data, most significant bit first
+tm_upd     input      low: tm_clk shifts; high: tm_clk loads the mode register
+tm_dout    output     most significant bit of the shift register
+n_only     output     code 001, with its complement n_only_b
+p_only     output     code 010, with its complement p_only_b
+p_copy     output     code 011, with its complement p_copy_b
+n_copy     output     code 100, with its complement n_copy_b
+=========  =========  ==========================================================
+
+The shift register holds while tm_upd is high. The reserved codes and 000
+clear all four mode lines. With dvdd absent every output is low.
 
 Serial order
 ------------
@@ -41,66 +69,135 @@ Edge   tm_upd   tm_din  Shift register after the edge (b2 b1 b0)
 4      1        x       001, mode register loads N pair only
 =====  =======  ======  ========================================
 
-The register bench must drive exactly this sequence for 001, and the reverse
-order (1, 0, 0) must load 100 (N tail copy).
+The reverse order (1, 0, 0) loads 100 (N tail copy). The register bench drives
+exactly these two sequences.
 
-Safety
-------
+Serial timing
+-------------
 
-The N-only and P-only lines pull both switch gates to opposite rails. They are
-interlocked in the avdd domain, after the level shifters, so that neither pull
-can turn on until the other one is off. Without this, a mode register that
-powers up with both bits set, or a shifter that rises faster than it falls on a
-change from 001 to 010, would connect avdd to avss through the mux. The modes
-bench therefore also holds the state with both lines high.
+The tester moves tm_din, tm_upd and tm_rst_n on the falling edge of tm_clk.
+The register was taken through the stock OpenROAD flow with tm_clk at 10 MHz,
+inputs up to 10 ns after the falling edge, tm_dout sampled on the next falling
+edge and a 5 % derate (flow/kunra_testreg.sdc). The flow figures are in the
+README.
 
-Rows that come with the test mode, at every corner: the pair and switch
-currents in each code, the atest current with its sign against a coarse limit,
-and idd within 2 % of normal 5 us after every change of code.
+==========================================  ===========
+Parameter                                   Value
+==========================================  ===========
+tm_clk period, least                        100 ns
+input change after the falling tm_clk edge  0 to 10 ns
+tm_rst_n release                            with the other inputs, on a falling edge
+tm_dout valid                               before the next falling edge
+==========================================  ===========
+
+Level shifters
+--------------
+
+Each mode line crosses to avdd through kunra_levelshift, a cross-coupled
+latch of hv devices whose NMOS inputs take the line and its complement. Two
+NOR gates give the avdd outputs, so they are never high together. The latch is
+biased toward its inactive state while avdd ramps with dvdd absent (unequal
+loads and two small cap_cmim). The latch would keep its last state when dvdd
+drops with a line high, so a third branch clears it once both inputs are low.
+That branch draws about 20 nA from avdd while dvdd is present, through a long
+PMOS on pbias.
+
+Test mux
+--------
+
+kunra_testmux is static hv logic on avdd. Each single-pair code first opens
+the transmission gates between the switch gates and their references, then
+turns on a hold pull on the switch that must turn off, and last a force pull
+on the switch that must carry the whole tail. The force pulls are starved to
+about a tenth of a tail unit (a device on ntail or ptail), so the forced gate
+and the tail node behind it move over a few microseconds, and the charge of
+the tail node never lifts the switch path past 1.1 Ib. On leaving a
+single-pair code the force is released first and the forced gate's
+transmission gates close. The hold lasts about 2 us longer, and then the
+held gate's transmission gates close. Transmission gates open at once but
+close over about 1 us, their gates driven through starved devices into small
+cap_cmim, so a switch gate also returns to its reference slowly. When the
+other single-pair code follows directly, the hold does not linger, because
+the new force starts slowly by itself.
+
+The N-only and P-only requests are interlocked after the shifters. Each
+request needs its own line high and the other line low, so both lines high
+is normal mode. On each switch gate, a pull of one code starts only once the
+opposite pull of the other code has ended (the P hold waits for the N force
+on gswp, the P force for the N hold on gswn, and the other way round). The
+two holds may overlap, because both turn their switches off. A mode register
+that powers up with both bits set, or a shifter that rises faster than
+another falls, therefore never connects avdd to avss through the mux.
+
+In the copy codes the mux drives gcp from pcc or gcn from ncc through a
+transmission gate instead of its off rail, with the same break-before-make
+order.
 
 Tail copies
 -----------
 
 Each copy is one unit of its tail array (MTNC in the N tail, MTPC in the P
 tail), so it carries one tenth of the tail current. A cascode sits on each
-copy, and its gate is the switch: the mux will drive gcn between ncc and avss,
+copy, and its gate is the switch: the mux drives gcn between ncc and avss,
 and gcp between pcc and avdd. No switch is in series with the copied current.
-Until the mux exists, kunra ties gcn to avss and gcp to avdd, and the copies
-carry no current.
+Both copy drains connect to atest.
 
 kunra_bias makes ncc and pcc from replicas of the copy stacks. A replica tail
 of 1.1 units fed one unit's current sits at the edge of triode and tracks the
 vdsat of the tail, and a diode-connected cascode replica above it, run at
-about ten times the current density of the real cascode, adds the margin. In
-scratch operating points of the schematic, the N copy unit sits near 0.36 V
-and the P copy unit 0.23 V to 0.30 V below avdd, so both stacks stay
-saturated with atest held anywhere from 0.5 V to 2.5 V at 3.0 V. The two
-replicas add 2.05 uA to the supply current at tt (the same scratch points,
-with and without them).
+about ten times the current density of the real cascode, adds the margin. The
+N copy unit sits near 0.36 V and the P copy unit 0.23 V to 0.30 V below avdd,
+so both stacks stay saturated with atest held anywhere from 0.5 V to 2.5 V at
+3.0 V. The two replicas add 2.05 uA to the supply current at tt.
 
-The copy bench holds both copy drains at the pin voltage with the cascode
-gates on their biases and compares each copy with the sensed unit 0 of its
-tail. The table gives the copy current in uA and its error against the tail
-unit, from ``signoff run signoff/kunra.toml`` with the input stage extracted.
+The N copy error is almost all systematic. The copy unit sits near 0.36 V
+while the tail node tn sits at 0.5 V to 0.85 V, and the hv NMOS current still
+rises by about 5 %/V there. Mismatch between a copy and its tail is not
+simulated. From the kit's mismatch figures, one N unit against the mean of
+ten gives a sigma of about 2 % (P about 0.8 %).
 
-=======  =====  ==========  ===========  ==========  ===========
-Corner   Pin    N copy      N error      P copy      P error
-=======  =====  ==========  ===========  ==========  ===========
-ss_cold  0.5 V  0.994 uA    -0.98 %      0.969 uA    -0.46 %
-ss_cold  1.5 V  0.995 uA    -0.91 %      0.969 uA    -0.47 %
-ss_cold  2.5 V  0.996 uA    -0.84 %      0.969 uA    -0.47 %
-ss_hot   0.5 V  0.997 uA    -1.01 %      0.974 uA    -0.40 %
-ss_hot   1.5 V  0.998 uA    -0.94 %      0.974 uA    -0.40 %
-ss_hot   2.5 V  0.998 uA    -0.88 %      0.974 uA    -0.41 %
-tt       1.5 V  1.000 uA    -1.64 %      0.972 uA    -0.54 %
-ff_cold  0.5 V  1.005 uA    -2.25 %      0.970 uA    -0.64 %
-ff_cold  2.5 V  1.007 uA    -2.12 %      0.969 uA    -0.66 %
-=======  =====  ==========  ===========  ==========  ===========
+Mode windows
+------------
 
-The N error is almost all systematic. The copy unit sits near 0.36 V while
-the tail node tn sits at 0.5 V to 0.85 V, and the hv NMOS current still rises
-by about 5 %/V there. Mismatch between a copy and its tail is not simulated.
-From the kit's mismatch figures, one N unit against the mean of ten gives a
-sigma of about 2 % (P about 0.8 %). With each cascode gate on its off rail the
-same bench sweeps the pin again, and the largest pin current of either copy is
-6.2 pA (ss_hot, row copy_off).
+Forcing a switch moves the supply current by design, by about 40 uA at
+VDD/2. MSWP has its body on avdd, so with its gate at avss it conducts only
+once tp passes about 1.45 V. Each single-pair code therefore works inside a
+common-mode window, and its pair currents are judged only there.
+
+=====  ===============  ================================================
+Code   Window           Outside the window
+=====  ===============  ================================================
+001    1.5 V and above  the P pair keeps its tail (MSWP cannot take it)
+010    1.6 V and below  the N pair keeps part of its tail
+=====  ===============  ================================================
+
+Both windows hold VDD/2, which is where the tester works.
+
+Tester procedure
+----------------
+
+1. Hold tm_rst_n low while dvdd comes up, then release it.
+2. Set the input common-mode to VDD/2 with the amplifier as a follower.
+3. Shift in the code, most significant bit first, with tm_upd low, then give
+   one tm_clk edge with tm_upd high.
+4. Wait 10 us, then measure (supply current, follower output, or the atest
+   current with the pin held between 0.5 V and 2.5 V).
+5. Load 000, or pulse tm_rst_n, to return to normal mode.
+
+In 011 the P copy sources about 0.97 uA out of atest, and in 100 the N copy
+sinks about 1.0 uA into it. In every other code atest carries leakage only.
+
+Code matrix
+-----------
+
+The full matrix of code changes at transistor level is too long for CI.
+``make modes-matrix`` runs records/modes_matrix.toml: one deck per
+common-mode (0.05 V, VDD/2, VDD-0.05 V) that loads the 56 ordered pairs of
+the eight codes in one sequence (kunra/stimulus.py, 610 us), then a reset and
+dvdd dropped, judged by the same rows as the modes benches. It was run once,
+at tt and ss_cold, before the last change to the bench tolerances (the 100
+MOhm across the reference source). At ss_cold each of the three decks
+stopped with "timestep too small" at ibias (at 193 us, 213 us and 313 us),
+and at tt none finished within signoff's 30-minute limit of that run, so the
+full matrix has no figures yet. The decks now allow 120 minutes. The full
+matrix of codes does run on the RTL in the register bench.

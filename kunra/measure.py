@@ -313,3 +313,68 @@ def loop_product_max(f_share, g_share, gain=9.0):
         if np.any(share < -SHARE_SLACK) or np.any(share > 1 + SHARE_SLACK):
             raise ValueError(f"{name} must lie in 0..1")
     return float(np.max(gain * f_share * g_share))
+
+
+# datasheet figures
+
+def slew_rate(t, y, start, stop, low, high):
+    """Size of the slope between the 20 % and 80 % points of a step from low to high, after start."""
+    t = _time(t)
+    y = _vector("y", y)
+    _same_length(t=t, y=y)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    low = _scalar("low", low)
+    high = _scalar("high", high)
+    if stop <= start:
+        raise ValueError(f"window [{start:g}, {stop:g}] is empty")
+    if low == high:
+        raise ValueError("step has no height")
+
+    inside = (t >= start) & (t <= stop)
+    rising = high > low
+    first = first_crossing(t[inside], y[inside], low + 0.2 * (high - low), rising)
+    last = first_crossing(t[inside], y[inside], low + 0.8 * (high - low), rising)
+    if last <= first:
+        raise ValueError("80 % point is not after the 20 % point")
+    return float(0.6 * abs(high - low) / (last - first))
+
+
+def density_at(freq, density, f0):
+    """Spectral density interpolated at f0 on a logarithmic frequency axis."""
+    freq = _frequency(freq)
+    density = _vector("density", density, min_size=2)
+    _same_length(freq=freq, density=density)
+    f0 = _scalar("f0", f0)
+    if not freq[0] <= f0 <= freq[-1]:
+        raise ValueError(f"f0 {f0:g} outside [{freq[0]:g}, {freq[-1]:g}]")
+    if np.any(density < 0):
+        raise ValueError("density must not be negative")
+    return float(np.interp(math.log10(f0), np.log10(freq), density))
+
+
+def linear_range(x, y, ideal, tol, centre):
+    """Lowest and highest y over the run of samples about x = centre where |y - ideal| <= tol."""
+    x = _vector("x", x, min_size=2)
+    y = _vector("y", y, min_size=2)
+    ideal = _vector("ideal", ideal, min_size=2)
+    _same_length(x=x, y=y, ideal=ideal)
+    tol = _scalar("tol", tol)
+    centre = _scalar("centre", centre)
+    if tol <= 0:
+        raise ValueError("tol must be positive")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x must be strictly increasing")
+
+    good = np.abs(y - ideal) <= tol
+    k = int(np.argmin(np.abs(x - centre)))
+    if not good[k]:
+        raise ValueError(f"error at x = {x[k]:g} is already outside the tolerance")
+    first = k
+    while first > 0 and good[first - 1]:
+        first -= 1
+    last = k
+    while last < x.size - 1 and good[last + 1]:
+        last += 1
+    run = y[first:last + 1]
+    return float(run.min()), float(run.max())

@@ -6,12 +6,15 @@ import numpy as np
 
 from kunra.measure import (
     dc_gain_db,
+    density_at,
     first_crossing,
+    linear_range,
     loop_product_max,
     mean_over,
     pole_frequency,
     ratio_max_min,
     settle_time,
+    slew_rate,
     switch_state,
     transition_point,
     unity_gain,
@@ -20,6 +23,7 @@ from kunra.measure import (
     worst,
 )
 from kunra.ngdata import read_wrdata, require
+from kunra.stimulus import SEQUENCES, changes
 
 COMMON_MODES = ("low", "mid", "high")
 
@@ -231,6 +235,201 @@ def follower():
     figure("peak_diff_db", abs(peak - peak_loop))
 
 
+# step bench: full-scale edges at 1 us and 6 us, a 0.1 V step at 14 us
+STEP_EDGES = {"rise": (1e-6, 6e-6), "fall": (6e-6, 11e-6)}
+SMALL_EDGE = (14e-6, 17e-6)
+STEP_MARGIN = 0.15
+
+
+def step():
+    time, source, out = require(read_wrdata(run_file("step.txt")), "time", "v(src)", "v(out)")
+    low = STEP_MARGIN
+    high = supply() - STEP_MARGIN
+
+    # settle to half an lsb of 12 bits about the output's own final value,
+    # because the offset alone is larger than that band
+    band = supply() / 2 ** 13
+    for name, (start, stop) in STEP_EDGES.items():
+        begin, end = (low, high) if name == "rise" else (high, low)
+        figure(f"slew_{name}_v_us", slew_rate(time, out, start, stop, begin, end) / 1e6)
+        window = (time >= start) & (time <= stop)
+        final = value_at(time, out, stop)
+        settle = settle_time(time[window], out[window], final, band, start)
+        figure(f"settle_{name}_ns", settle * 1e9)
+
+    start, stop = SMALL_EDGE
+    window = (time >= start) & (time <= stop)
+    before = value_at(time, out, start)
+    final = value_at(time, out, stop)
+    height = final - before
+    if height <= 0:
+        raise ValueError("small step did not move the output up")
+    settle = settle_time(time[window], out[window], final, 1e-3 * height, start)
+    figure("settle_small_ns", settle * 1e9)
+    figure("overshoot_small_pct", (worst(out[window], "max") - final) / height * 100)
+
+
+NOISE_FREQUENCIES = {"1k": 1e3, "100k": 1e5, "1m": 1e6}
+
+
+def noise():
+    for point in COMMON_MODES:
+        data = read_wrdata(run_file(f"noise_{point}.txt"))
+        freq, density = require(data, "frequency", "inoise_spectrum")
+        for name, value in NOISE_FREQUENCIES.items():
+            figure(f"en_{point}_{name}_nv", density_at(freq, density, value) * 1e9)
+
+
+REJECTION_FREQUENCIES = {"dc": 10.0, "100k": 1e5, "1m": 1e6}
+
+
+def rejection_db(name):
+    freq, response = require(read_wrdata(run_file(f"{name}.txt")), "frequency", "h")
+    magnitude = np.abs(response)
+    if np.any(magnitude <= 0):
+        raise ValueError(f"{name}: zero response")
+    for label, value in REJECTION_FREQUENCIES.items():
+        level = density_at(freq, magnitude, value)
+        figure(f"{name}_{label}_db", -20 * np.log10(level))
+
+
+def psrr():
+    for name in ("psrr_pos", "psrr_neg", "cmrr"):
+        rejection_db(name)
+
+
+SWING_TOLERANCE = 10e-3
+
+
+def swing():
+    source, out = require(read_wrdata(run_file("swing.txt")), "v(src)", "v(out)")
+    low, high = linear_range(source, out, supply() - source, SWING_TOLERANCE, supply() / 2)
+    figure("swing_low_v", low)
+    figure("swing_high_v", high)
+
+
+# modes benches: judged windows of the single-pair codes (design review, R10)
+N_ONLY_FROM = 1.5
+P_ONLY_UP_TO = 1.6
+SINGLE_PAIR = {"001": ("n", "p"), "010": ("p", "n")}
+AVERAGE = 0.2e-6
+
+
+def in_window(code, vcm):
+    if code == "001":
+        return vcm >= N_ONLY_FROM
+    if code == "010":
+        return vcm <= P_ONLY_UP_TO
+    return True
+
+
+def level(time, values, moment):
+    return mean_over(time, values, moment - AVERAGE / 2, moment + AVERAGE / 2)
+
+
+def modes(vcm, sequence="reduced"):
+    data = read_wrdata(run_file("modes.txt"))
+    time, idd, iatest, iswn, iswp, inpair, ippair = require(
+        data, "time", "idd", "iatest", "iswn", "iswp", "inpair", "ippair"
+    )
+    source, out = require(data, "v(src)", "v(out)")
+
+    # switch paths through every change, and their normal state at each settled point
+    figure("switch_peak_ua", worst(np.maximum(np.abs(iswn), np.abs(iswp)), "max") * 1e6)
+    settled_state = []
+    steps = []
+    starved = []
+    working = []
+    errors = []
+    copies = {}
+    off = []
+    settled_supply = {}
+    for name, code, moment, judged, settled in changes(SEQUENCES[sequence]):
+        supply_settled = level(time, idd, settled)
+        settled_supply[name] = supply_settled
+        steps.append(abs(level(time, idd, judged) / supply_settled - 1))
+        figure(f"idd_{name}_ua", supply_settled * 1e6)
+        settled_state.append(min(abs(level(time, iswn, settled)), abs(level(time, iswp, settled))))
+        pairs = {"n": level(time, inpair, settled), "p": level(time, ippair, settled)}
+        if code in SINGLE_PAIR and in_window(code, vcm):
+            kept, dropped = SINGLE_PAIR[code]
+            working.append(pairs[kept])
+            starved.append(abs(pairs[dropped]))
+        if in_window(code, vcm):
+            errors.append(abs(level(time, out, settled) - level(time, source, settled)))
+        pin = level(time, iatest, settled)
+        if code == "011":
+            copies["p"] = pin
+        elif code == "100":
+            copies["n"] = pin
+        else:
+            off.append(abs(pin))
+
+    figure("switch_state_ua", worst(settled_state, "max") * 1e6)
+    figure("idd_step_pct", worst(steps, "max") * 100)
+
+    # dvdd dropped in a single-pair code must leave the amplifier in normal mode
+    figure("dvdd_absent_idd_pct",
+           abs(settled_supply["dvdd_absent"] / settled_supply["dvdd_late"] - 1) * 100)
+    figure("working_pair_min_ua", worst(working, "min") * 1e6)
+    figure("starved_pair_max_ua", worst(starved, "max") * 1e6)
+    figure("follow_err_max_mv", worst(errors, "max") * 1e3)
+    figure("atest_p_copy_ua", copies["p"] * 1e6)
+    figure("atest_n_copy_ua", copies["n"] * 1e6)
+    figure("atest_off_na", worst(off, "max") * 1e9)
+
+
+def modes_low():
+    modes(0.05)
+
+
+def modes_mid():
+    modes(supply() / 2)
+
+
+def modes_high():
+    modes(supply() - 0.05)
+
+
+def matrix_low():
+    modes(0.05, "matrix")
+
+
+def matrix_mid():
+    modes(supply() / 2, "matrix")
+
+
+def matrix_high():
+    modes(supply() - 0.05, "matrix")
+
+
+# testpin bench: pin levels and the instants each is read, near the end of its 3 us
+PIN_LEVELS = (0.5, 1.0, 1.5, 2.0, 2.5)
+PIN_READS = {"p": [17.8e-6, 20.8e-6, 23.8e-6, 26.8e-6, 29.8e-6],
+             "n": [37.8e-6, 40.8e-6, 43.8e-6, 46.8e-6, 49.8e-6]}
+
+
+def testpin():
+    data = read_wrdata(run_file("testpin.txt"))
+    time, pin, itn, itp, pin_level = require(data, "time", "ipin", "itn", "itp", "v(atest)")
+    state("testpin.txt")
+    errors = []
+    for side, unit, sign in (("p", itp, 1), ("n", itn, -1)):
+        for level, moment in zip(PIN_LEVELS, PIN_READS[side]):
+            if abs(value_at(time, pin_level, moment) - level) > 1e-3:
+                raise ValueError(f"pin is not at {level} V at {moment:g} s")
+            reference = value_at(time, unit, moment)
+            if reference <= 0:
+                raise ValueError(f"{side} tail unit current is not positive")
+
+            # the p copy sources current out of the pin and the n copy sinks it
+            current = sign * value_at(time, pin, moment)
+            errors.append(abs(current / reference - 1))
+            if level == 1.5:
+                figure(f"copy_{side}_ua", current * 1e6)
+    figure("copy_err_pct", worst(errors, "max") * 100)
+
+
 BENCHES = {
     "loop": loop,
     "cmsweep": cmsweep,
@@ -246,6 +445,17 @@ BENCHES = {
     "shifted": shifted,
     "copy": copy,
     "follower": follower,
+    "step": step,
+    "noise": noise,
+    "psrr": psrr,
+    "swing": swing,
+    "modes_low": modes_low,
+    "modes_mid": modes_mid,
+    "modes_high": modes_high,
+    "matrix_low": matrix_low,
+    "matrix_mid": matrix_mid,
+    "matrix_high": matrix_high,
+    "testpin": testpin,
 }
 
 if __name__ == "__main__":

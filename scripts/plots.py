@@ -61,6 +61,84 @@ def gbw_plot():
     figure.savefig(DOC / "gbw_cm_tt.png", dpi=90)
 
 
+def open_loop_plot():
+    run = RUNS / "kunra.sim.loop" / "spec" / "loop" / "tt"
+    labels = {"low": "0.05 V", "mid": "VDD/2", "high": "VDD-0.05 V"}
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    for point, label in labels.items():
+        freq, gain = require(read_wrdata(run / f"loop_{point}.txt"), "frequency", "t")
+        top.semilogx(freq, 20 * np.log10(np.abs(gain)), label=label)
+        bottom.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), label=label)
+    top.axhline(0, color="grey", linewidth=0.8)
+    top.set_ylabel("loop gain (dB)")
+    top.legend(loc="lower left", title="common-mode")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    figure.suptitle("Open-loop response into 2 pF at three common-modes, tt, input stage extracted\n"
+                    "signoff sim signoff/kunra.toml loop --corner tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "open_loop_tt.png", dpi=90)
+
+
+def step_plot():
+    run = RUNS / "kunra.sim.step" / "spec" / "step" / "tt"
+    time, source, out = require(read_wrdata(run / "step.txt"), "time", "v(src)", "v(out)")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2))
+    full = time < 11e-6
+    left.plot(time[full] * 1e6, source[full], label="input")
+    left.plot(time[full] * 1e6, out[full], "--", label="output")
+    left.set_xlabel("time (us)")
+    left.set_ylabel("V")
+    left.legend(loc="center right")
+    small = (time >= 13.9e-6) & (time <= 14.4e-6)
+    right.plot((time[small] - 14e-6) * 1e9, out[small] * 1e3 - VDD / 2 * 1e3)
+    right.set_xlabel("time after 0.1 V step (ns)")
+    right.set_ylabel("output - VDD/2 (mV)")
+    figure.suptitle("Follower step response into 2 pF, tt, input stage extracted\n"
+                    "signoff sim signoff/kunra.toml step --corner tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "step_tt.png", dpi=90)
+
+
+def noise_plot():
+    run = RUNS / "kunra.sim.noise" / "spec" / "noise" / "tt"
+    labels = {"low": "0.05 V", "mid": "VDD/2", "high": "VDD-0.05 V"}
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for point, label in labels.items():
+        freq, density = require(read_wrdata(run / f"noise_{point}.txt"),
+                                "frequency", "inoise_spectrum")
+        axis.loglog(freq, density * 1e9, label=label)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.legend(title="common-mode")
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.suptitle("Input-referred noise density from .noise, follower, tt, input stage extracted\n"
+                    "signoff sim signoff/kunra.toml noise --corner tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "noise_tt.png", dpi=90)
+
+
+def rejection_plot():
+    run = RUNS / "kunra.sim.psrr" / "spec" / "psrr" / "tt"
+    labels = {"psrr_pos": "PSRR, avdd", "psrr_neg": "PSRR, avss", "cmrr": "CMRR"}
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for name, label in labels.items():
+        freq, response = require(read_wrdata(run / f"{name}.txt"), "frequency", "h")
+        axis.semilogx(freq, -20 * np.log10(np.abs(response)), label=label)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection (dB)")
+    axis.legend()
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.suptitle("Supply and common-mode rejection, follower at VDD/2, tt, input stage extracted\n"
+                    "signoff sim signoff/kunra.toml psrr --corner tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "rejection_tt.png", dpi=90)
+
+
 if __name__ == "__main__":
     ramp_plot()
     gbw_plot()
+    open_loop_plot()
+    step_plot()
+    noise_plot()
+    rejection_plot()

@@ -1,16 +1,32 @@
 * kunra
+.include build/rtl/kunra_testreg.spice
+
 .subckt kunra avdd avss dvdd ibias inp inn out atest tm_rst_n tm_clk tm_din tm_upd tm_dout
 
-* sense ports on their rails, copies off until the test mux exists
-xcore avdd avss ibias inp inn out avdd avss avss avdd avss avdd avss avdd avss avdd ncc pcc
-+ kunra_core
+* test register on dvdd, from its synthesised netlist
+xreg dvdd avss tm_rst_n tm_clk tm_din tm_upd tm_dout n_only n_only_b p_only p_only_b
++ p_copy p_copy_b n_copy n_copy_b kunra_testreg
+
+* sense ports on their rails, both tail copies on atest
+xcore avdd avss ibias inp inn out avdd avss avss avdd avss avdd atest atest
++ n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b kunra_core
 .ends kunra
 
-* blocks wired, sense ports and tail copies brought out for benches
+* blocks wired, sense ports, copy drains and the register's mode lines brought out for benches
 .subckt kunra_core avdd avss ibias inp inn out
-+ sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp gcn gcp tcn tcp ncc pcc
++ sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp tcn tcp
++ n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b
 xbias avdd avss ibias ncas ntail pbias ptail pload vswn vswp ncc pcc kunra_bias
-xinput avdd avss inp inn ibias pbias ntail ptail vswn vswp dn1 dn2 dp1 dp2
+
+* mode lines from dvdd to avdd, then the mux between the references and the core
+xshift1 avdd avss pbias n_only n_only_b n_only_hv n_only_hv_b kunra_levelshift
+xshift2 avdd avss pbias p_only p_only_b p_only_hv p_only_hv_b kunra_levelshift
+xshift3 avdd avss pbias p_copy p_copy_b p_copy_hv p_copy_hv_b kunra_levelshift
+xshift4 avdd avss pbias n_copy n_copy_b n_copy_hv n_copy_hv_b kunra_levelshift
+xmux avdd avss n_only_hv n_only_hv_b p_only_hv p_only_hv_b p_copy_hv p_copy_hv_b
++ n_copy_hv n_copy_hv_b vswn vswp gswn gswp ncc pcc gcn gcp ntail ptail kunra_testmux
+
+xinput avdd avss inp inn ibias pbias ntail ptail gswn gswp dn1 dn2 dp1 dp2
 + sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp gcn gcp tcn tcp kunra_input
 xsumming avdd avss ibias ncas dn1 dn2 dp1 dp2 s1 kunra_summing
 xoutput avdd avss s1 out pload kunra_output

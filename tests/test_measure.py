@@ -363,3 +363,83 @@ def test_switch_state_both_orders():
 def test_switch_state_bad_input(iswn, iswp):
     with pytest.raises(ValueError):
         m.switch_state(iswn, iswp)
+
+
+# datasheet figures
+
+def test_slew_rate_ramp_both_directions():
+    t = np.linspace(0, 10e-6, 10001)
+    up = np.clip((t - 1e-6) * 2e6, 0, 2.0)
+    assert m.slew_rate(t, up, 0, 10e-6, 0, 2.0) == pytest.approx(2e6, rel=1e-3)
+    down = 2.0 - up
+    assert m.slew_rate(t, down, 0, 10e-6, 2.0, 0) == pytest.approx(2e6, rel=1e-3)
+
+
+def test_slew_rate_uses_window():
+    t = np.linspace(0, 10e-6, 10001)
+    first = np.clip((t - 1e-6) * 1e6, 0, 1.0)
+    second = np.clip((t - 5e-6) * 4e6, 0, 1.0)
+    y = first - second
+    assert m.slew_rate(t, y, 4e-6, 10e-6, 1.0, 0) == pytest.approx(4e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("t, y, start, stop, low, high", [
+    ([0, 1, 2], [0, 0, 0], 0, 2, 0, 1),
+    ([0, 1, 2], [0, 1, 2], 2, 1, 0, 1),
+    ([0, 1, 2], [0, 1, 2], 0, 2, 1, 1),
+    ([0, 1], [0, 1, 2], 0, 1, 0, 1),
+    ([0, 1, 2], [0, float("nan"), 2], 0, 2, 0, 2),
+])
+def test_slew_rate_bad_input(t, y, start, stop, low, high):
+    with pytest.raises(ValueError):
+        m.slew_rate(t, y, start, stop, low, high)
+
+
+def test_density_at_log_interpolation():
+    freq = np.array([1e3, 1e5])
+    density = np.array([10e-9, 30e-9])
+    assert m.density_at(freq, density, 1e4) == pytest.approx(20e-9)
+    assert m.density_at(freq, density, 1e3) == pytest.approx(10e-9)
+
+
+@pytest.mark.parametrize("freq, density, f0", [
+    ([1e3, 1e5], [1e-9, 2e-9], 1e6),
+    ([1e5, 1e3], [1e-9, 2e-9], 1e4),
+    ([1e3, 1e5], [1e-9, -2e-9], 1e4),
+    ([1e3, 1e5], [1e-9], 1e4),
+    ([1e3, 1e5], [1e-9, float("nan")], 1e4),
+])
+def test_density_at_bad_input(freq, density, f0):
+    with pytest.raises(ValueError):
+        m.density_at(freq, density, f0)
+
+
+def test_linear_range_clipped_inverter():
+    x = np.linspace(0, 3.3, 331)
+    ideal = 3.3 - x
+    y = np.clip(ideal, 0.08, 3.2)
+    low, high = m.linear_range(x, y, ideal, 0.01, 1.65)
+    assert low == pytest.approx(0.09, abs=0.011)
+    assert high == pytest.approx(3.2, abs=0.011)
+
+
+def test_linear_range_stops_at_first_fault_either_side():
+    x = np.arange(10.0)
+    ideal = x.copy()
+    y = x.copy()
+    y[2] += 1
+    y[8] -= 1
+    assert m.linear_range(x, y, ideal, 0.1, 5) == (3.0, 7.0)
+    assert m.linear_range(x[::-1] * -1, y[::-1], ideal[::-1], 0.1, -5) == (3.0, 7.0)
+
+
+@pytest.mark.parametrize("x, y, ideal, tol, centre", [
+    ([0, 1, 2], [0, 5, 2], [0, 1, 2], 0.1, 1),
+    ([0, 1, 2], [0, 1, 2], [0, 1, 2], 0, 1),
+    ([2, 1, 0], [0, 1, 2], [0, 1, 2], 0.1, 1),
+    ([0, 1], [0, 1, 2], [0, 1, 2], 0.1, 1),
+    ([0, 1, 2], [0, float("nan"), 2], [0, 1, 2], 0.1, 1),
+])
+def test_linear_range_bad_input(x, y, ideal, tol, centre):
+    with pytest.raises(ValueError):
+        m.linear_range(x, y, ideal, tol, centre)

@@ -345,6 +345,174 @@ def make_follower(d, loop_freq=None):
     return expected
 
 
+def make_step(d, vdd=3.3):
+    time = np.round(np.arange(0, 17e-6 + 1e-12, 1e-9), 15)
+    low, high = 0.15, vdd - 0.15
+    source = np.interp(time, [0, 1e-6, 1.001e-6, 6e-6, 6.001e-6, 11e-6, 11.001e-6,
+                              14e-6, 14.001e-6, 17e-6],
+                       [low, low, high, high, low, low, vdd / 2, vdd / 2, vdd / 2 + 0.1,
+                        vdd / 2 + 0.1])
+    out = np.full(time.size, low)
+    band = vdd / 2 ** 13
+    expected = {}
+    tail, tau = 10e-3, 50e-9
+
+    # linear slew, then a small exponential tail that sets the settling time
+    for name, start, begin, end, rate in (("rise", 1e-6, low, high, 20e6),
+                                          ("fall", 6e-6, high, low, 12e6)):
+        stop = start + 5e-6
+        sign = 1 if end > begin else -1
+        reached = start + abs(end - begin) / rate
+        window = (time >= start) & (time < stop)
+        ramp = begin + sign * rate * (time[window] - start)
+        settled = end - sign * tail * np.exp(-(time[window] - reached) / tau)
+        out[window] = np.where(time[window] < reached, ramp, settled)
+        expected[f"slew_{name}_v_us"] = rate / 1e6
+        expected[f"settle_{name}_ns"] = (reached - start + tau * math.log(tail / band)) * 1e9
+    out[(time > 11.0005e-6) & (time < 14e-6)] = vdd / 2
+
+    # second-order small step with a known overshoot
+    height, alpha, omega = 0.1, 2e7, 1e8
+    window = time >= 14e-6
+    elapsed = time[window] - 14e-6
+    decay = np.exp(-alpha * elapsed)
+    out[window] = vdd / 2 + height * (1 - decay * (np.cos(omega * elapsed)
+                                                  + alpha / omega * np.sin(omega * elapsed)))
+    expected["settle_small_ns"] = None
+    expected["overshoot_small_pct"] = math.exp(-alpha * math.pi / omega) * 100
+    write(d, "step.txt", ("time", time), ("v(src)", source), ("v(out)", out))
+    return expected
+
+
+def noise_density(freq, white, corner):
+    return white * np.sqrt(1 + corner / freq)
+
+
+NOISE = {"low": (20e-9, 1e4), "mid": (30e-9, 3e4), "high": (25e-9, 2e4)}
+
+
+def make_noise(d):
+    freq = ac_grid(20, 1, 1e8)
+    expected = {}
+    for point, (white, corner) in NOISE.items():
+        density = noise_density(freq, white, corner)
+        write(d, f"noise_{point}.txt", ("frequency", freq), ("inoise_spectrum", density),
+              ("onoise_spectrum", density))
+        for name, value in (("1k", 1e3), ("100k", 1e5), ("1m", 1e6)):
+            expected[f"en_{point}_{name}_nv"] = noise_density(value, white, corner) * 1e9
+    return expected
+
+
+REJECTION = {"psrr_pos": (1e-3, 1e5), "psrr_neg": (3e-3, 2e4), "cmrr": (1e-5, 1e6)}
+
+
+def make_psrr(d):
+    freq = ac_grid(20, 10, 1e8)
+    expected = {}
+    for name, (level, pole) in REJECTION.items():
+        write(d, f"{name}.txt", ("frequency", freq), ("h", level * (1 + 1j * freq / pole)))
+        for label, value in (("dc", 10.0), ("100k", 1e5), ("1m", 1e6)):
+            gain = level * math.hypot(1, value / pole)
+            expected[f"{name}_{label}_db"] = -20 * math.log10(gain)
+    return expected
+
+
+def make_swing(d, vdd=3.3):
+    source = np.round(np.arange(-0.5, vdd + 0.5 + 1e-9, 5e-3), 10)
+    out = np.clip(vdd - source, 0.05, vdd - 0.1)
+    write(d, "swing.txt", ("v-sweep", source), ("v(src)", source), ("v(out)", out))
+    return {"swing_low_v": 0.05, "swing_high_v": vdd - 0.1}
+
+
+def make_modes(d, vcm=1.65, peak=10.5e-6):
+    """A run of the modes sequence with known levels in every code."""
+    from kunra.stimulus import changes
+    time = np.round(np.arange(0, 110e-6 + 1e-12, 20e-9), 12)
+    idd = np.full(time.size, 240e-6)
+    iatest = np.full(time.size, 2e-12)
+    iswn = np.zeros(time.size)
+    iswp = np.zeros(time.size)
+    inpair = np.full(time.size, 10e-6)
+    ippair = np.full(time.size, 10e-6)
+    out = np.full(time.size, vcm)
+    supply = {"000": 240e-6, "001": 280e-6, "010": 275e-6, "011": 241e-6, "100": 242e-6}
+    for name, code, moment, judged, settled in changes():
+        after = time >= moment
+        idd[after] = supply[code]
+        iatest[after] = {"011": 0.97e-6, "100": -1.01e-6}.get(code, 3e-12)
+        iswn[after] = 10e-6 if code == "010" else 0.2e-9
+        iswp[after] = 9.8e-6 if code == "001" else 0.1e-9
+        inpair[after] = {"001": 39e-6, "010": 0.3e-6}.get(code, 10e-6)
+        ippair[after] = {"001": 0.2e-6, "010": 38e-6}.get(code, 10e-6)
+        out[after] = vcm + {"001": 2e-3, "010": -3e-3}.get(code, 1e-3)
+
+    # a supply step 5 us after one change, still 1 % off its settled value
+    name, code, moment, judged, settled = changes()[3]
+    idd[(time >= judged - 0.2e-6) & (time <= judged + 0.2e-6)] *= 1.01
+    iswp[np.argmin(np.abs(time - 40.4e-6))] = peak
+    write(d, "modes.txt", ("time", time), ("idd", idd), ("iatest", iatest), ("iswn", iswn),
+          ("iswp", iswp), ("inpair", inpair), ("ippair", ippair), ("v(src)", np.full(time.size, vcm)),
+          ("v(out)", out), ("v(dvdd)", np.full(time.size, 1.2)))
+    expected = {"switch_peak_ua": peak * 1e6}
+    for name, code, *_ in changes():
+        expected[f"idd_{name}_ua"] = supply[code] * 1e6
+    window_low = vcm <= 1.6
+    window_high = vcm >= 1.5
+    working = [39.0] * window_high + [38.0] * window_low
+    starved = [0.2] * window_high + [0.3] * window_low
+    errors = [1.0] + [2.0] * window_high + [3.0] * window_low
+    expected.update({
+        "switch_state_ua": 0.0002,
+        "idd_step_pct": 1.0,
+        "dvdd_absent_idd_pct": 0.0,
+        "working_pair_min_ua": min(working),
+        "starved_pair_max_ua": max(starved),
+        "follow_err_max_mv": max(errors),
+        "atest_p_copy_ua": 0.97,
+        "atest_n_copy_ua": -1.01,
+        "atest_off_na": 0.003,
+    })
+    return expected
+
+
+def make_modes_low(d):
+    return make_modes(d, 0.05)
+
+
+def make_modes_mid(d):
+    return make_modes(d, 1.65)
+
+
+def make_modes_high(d):
+    return make_modes(d, 3.25)
+
+
+def make_testpin(d, p_error=0.02, n_error=-0.03):
+    time = np.round(np.arange(0, 50e-6 + 1e-12, 0.05e-6), 12)
+    points = [(0, 1.5), (15e-6, 1.5), (15.1e-6, 0.5), (18e-6, 0.5), (18.1e-6, 1.0), (21e-6, 1.0),
+              (21.1e-6, 1.5), (24e-6, 1.5), (24.1e-6, 2.0), (27e-6, 2.0), (27.1e-6, 2.5),
+              (35e-6, 2.5), (35.1e-6, 0.5), (38e-6, 0.5), (38.1e-6, 1.0), (41e-6, 1.0),
+              (41.1e-6, 1.5), (44e-6, 1.5), (44.1e-6, 2.0), (47e-6, 2.0), (47.1e-6, 2.5),
+              (50e-6, 2.5)]
+    level = np.interp(time, *zip(*points))
+    itp = np.full(time.size, 0.97e-6)
+    itn = np.full(time.size, 1.01e-6)
+
+    # the copy error grows with the pin, largest at 2.5 V
+    pin = np.zeros(time.size)
+    p_code = (time > 10.4e-6) & (time < 30.4e-6)
+    n_code = time >= 30.4e-6
+    pin[p_code] = itp[p_code] * (1 + p_error * level[p_code] / 2.5)
+    pin[n_code] = -itn[n_code] * (1 + n_error * level[n_code] / 2.5)
+    write(d, "testpin.txt", ("time", time), ("ipin", pin), ("itn", itn), ("itp", itp),
+          ("iswn", np.full(time.size, 1e-12)), ("iswp", np.full(time.size, 2e-12)),
+          ("v(atest)", level))
+    return {"switch_state_ua": 1e-6,
+            "copy_p_ua": 0.97 * (1 + p_error * 0.6),
+            "copy_n_ua": 1.01 * (1 + n_error * 0.6),
+            "copy_err_pct": max(abs(p_error), abs(n_error)) * 100}
+
+
 MAKERS = {
     "loop": make_loop,
     "cmsweep": make_cmsweep,
@@ -360,6 +528,14 @@ MAKERS = {
     "shifted": make_switch,
     "copy": make_copy,
     "follower": make_follower,
+    "step": make_step,
+    "noise": make_noise,
+    "psrr": make_psrr,
+    "swing": make_swing,
+    "modes_low": make_modes_low,
+    "modes_mid": make_modes_mid,
+    "modes_high": make_modes_high,
+    "testpin": make_testpin,
 }
 
 
@@ -537,6 +713,116 @@ def test_follower_frequency_mismatch(run_dir):
 
 # broken inputs
 
+def test_step(run_dir, capsys):
+    expected = make_step(run_dir)
+    post.step()
+    got = figures(capsys)
+    assert list(got) == list(expected)
+    for name, value in expected.items():
+        if value is not None:
+            assert got[name] == pytest.approx(value, rel=1e-2), name
+
+    # the envelope of the small step falls to 1e-3 within one period of its settling
+    envelope = math.log(1000 * math.hypot(1, 0.2)) / 2e7 * 1e9
+    assert envelope - 2 * math.pi / 1e8 * 1e9 <= got["settle_small_ns"] <= envelope
+
+
+def test_step_small_edge_down(run_dir):
+    make_step(run_dir)
+    path = run_dir / "step.txt"
+    data = read_wrdata(path)
+    time, out = data["time"], data["v(out)"]
+    out = np.where(time >= 14e-6, 3.3 - out, out)
+    write(run_dir, "step.txt", ("time", time), ("v(src)", data["v(src)"]), ("v(out)", out))
+    with pytest.raises(ValueError):
+        post.step()
+
+
+def test_noise(run_dir, capsys):
+    expected = make_noise(run_dir)
+    post.noise()
+    check(figures(capsys), expected, rel=1e-3)
+
+
+def test_psrr(run_dir, capsys):
+    expected = make_psrr(run_dir)
+    post.psrr()
+    check(figures(capsys), expected, rel=1e-3)
+
+
+def test_swing(run_dir, capsys):
+    expected = make_swing(run_dir)
+    post.swing()
+    check(figures(capsys), expected)
+
+
+def test_swing_dead_output(run_dir):
+    make_swing(run_dir)
+    source = np.round(np.arange(-0.5, 3.8 + 1e-9, 5e-3), 10)
+    write(run_dir, "swing.txt", ("v-sweep", source), ("v(src)", source),
+          ("v(out)", np.zeros(source.size)))
+    with pytest.raises(ValueError):
+        post.swing()
+
+
+@pytest.mark.parametrize("bench, vcm", [("modes_low", 0.05), ("modes_mid", 1.65),
+                                        ("modes_high", 3.25)])
+def test_modes(run_dir, capsys, bench, vcm):
+    expected = make_modes(run_dir, vcm)
+    post.BENCHES[bench]()
+    check(figures(capsys), expected, rel=1e-3,
+          loose={"switch_state_ua": {"rel": 1e-2}, "atest_off_na": {"rel": 1e-2}})
+
+
+def test_modes_peak_at_either_switch(run_dir, capsys):
+    make_modes(run_dir, 1.65)
+    data = read_wrdata(run_dir / "modes.txt")
+    names = ["time", "idd", "iatest", "iswp", "iswn", "inpair", "ippair", "v(src)", "v(out)",
+             "v(dvdd)"]
+    write(run_dir, "modes.txt", *[(name, data[other]) for name, other in zip(
+        ["time", "idd", "iatest", "iswn", "iswp", "inpair", "ippair", "v(src)", "v(out)",
+         "v(dvdd)"], names)])
+    post.modes_mid()
+    assert figures(capsys)["switch_peak_ua"] == pytest.approx(10.5)
+
+
+def test_modes_mode_kept_without_dvdd(run_dir, capsys):
+    make_modes(run_dir, 1.65)
+    data = read_wrdata(run_dir / "modes.txt")
+    idd = np.where(data["time"] >= 100e-6, 280e-6, data["idd"])
+    names = ["time", "idd", "iatest", "iswn", "iswp", "inpair", "ippair", "v(src)", "v(out)",
+             "v(dvdd)"]
+    write(run_dir, "modes.txt", *[(name, idd if name == "idd" else data[name]) for name in names])
+    post.modes_mid()
+    assert figures(capsys)["dvdd_absent_idd_pct"] == pytest.approx(100 * (280 / 240 - 1), rel=1e-4)
+
+
+def test_modes_short_run(run_dir):
+    make_modes(run_dir, 1.65)
+    path = run_dir / "modes.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(ValueError):
+        post.modes_mid()
+
+
+@pytest.mark.parametrize("errors", [(0.02, -0.03), (-0.04, 0.01)])
+def test_testpin(run_dir, capsys, errors):
+    expected = make_testpin(run_dir, *errors)
+    post.testpin()
+    check(figures(capsys), expected, rel=1e-3)
+
+
+def test_testpin_pin_not_held(run_dir):
+    make_testpin(run_dir)
+    data = read_wrdata(run_dir / "testpin.txt")
+    names = ["time", "ipin", "itn", "itp", "iswn", "iswp"]
+    write(run_dir, "testpin.txt", *[(name, data[name]) for name in names],
+          ("v(atest)", np.full(data["time"].size, 1.5)))
+    with pytest.raises(ValueError, match="pin is not at"):
+        post.testpin()
+
+
 BROKEN = [
     ("loop", "loop_high.txt", "t"),
     ("loop", "state_mid.txt", "iswp"),
@@ -563,6 +849,12 @@ BROKEN = [
     ("copy", "copy_off.txt", "icn"),
     ("follower", "follower.txt", "h"),
     ("follower", "loop.txt", "t"),
+    ("step", "step.txt", "v(out)"),
+    ("noise", "noise_mid.txt", "inoise_spectrum"),
+    ("psrr", "cmrr.txt", "h"),
+    ("swing", "swing.txt", "v(src)"),
+    ("modes_mid", "modes.txt", "iatest"),
+    ("testpin", "testpin.txt", "ipin"),
 ]
 BROKEN_IDS = [f"{bench}-{name}" for bench, name, _ in BROKEN]
 

@@ -1,0 +1,5 @@
+* kunra test-mode changes with the register acting, input common-mode VDD/2
+.param vcm={vdd/2}
+.include benches/modes_stimulus.inc
+.include benches/modes_body.inc
+.end

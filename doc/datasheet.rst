@@ -1,0 +1,164 @@
+KUNRA datasheet
+===============
+
+KUNRA is a rail-to-rail input, constant-transconductance buffer amplifier for
+the 3.3 V analog supply of IHP SG13G2. It drives a column SAR ADC and
+current-sense inputs, normally as a unity-gain follower into 2 pF, with a
+unity-gain bandwidth above 8 MHz that stays within a ratio of 1.35 from rail
+to rail. It is built from sg13_hv devices, cap_cmim and rppd, works from
+3.0 V to 3.6 V and from -20 C to 85 C, and has a serial test mode for the
+production tester.
+
+Block diagram
+-------------
+
+::
+
+   ibias ──► kunra_bias ── nbias ncas ntail ptail pbias pload, vswn vswp, ncc pcc
+                  │
+                  ▼
+             kunra_testmux ── gswn gswp gcn gcp ──┐
+                  ▲                               ▼
+   inp, inn ─────────────────────────────► kunra_input ─ dn dp ─► kunra_summing ─ s1 ─► kunra_output ──► out
+                  │                        pairs, tails, switch,   folded cascode       CS, Cc, Rz
+                  │                        tail copies ─ tcn tcp ─► atest
+             kunra_levelshift x4 (avdd)
+                  ▲
+             kunra_testreg (dvdd) ◄── tm_rst_n tm_clk tm_din tm_upd ──► tm_dout
+
+The input stage has complementary N and P pairs. Near either rail a current
+switch steers the tail current of the pair that is running out of headroom
+through a 1:3 mirror into the other pair, so the working pair carries four
+times its own tail current. In the middle both pairs carry their own tail, and
+the square-law sum of gm is the same in all three regions. A folded-cascode
+summing stage with a degenerated PMOS mirror drives an NMOS common-source
+output stage, compensated by a 1.0 pF cap_cmim in series with an rppd nulling
+resistor of about 4 kOhm.
+
+Pins
+----
+
+==========  =========  ======================  ==============================================
+Pin         Direction  Level                   Function
+==========  =========  ======================  ==============================================
+avdd        supply     3.0 V to 3.6 V          analog supply
+avss        supply     0 V                     analog and logic ground
+dvdd        supply     1.08 V to 1.32 V        test register supply, may be absent
+ibias       input      10 uA sunk              reference current
+inp         input      avss to avdd            non-inverting input
+inn         input      avss to avdd            inverting input
+out         output     0.1 V to avdd-0.1 V     amplifier output, 2 pF load
+atest       analog     0.5 V to 2.5 V          tail-current copy in codes 011 and 100, open otherwise
+tm_rst_n    input      dvdd logic              test register reset, active low
+tm_clk      input      dvdd logic              test register clock, up to 10 MHz
+tm_din      input      dvdd logic              serial code, most significant bit first
+tm_upd      input      dvdd logic              low to shift, high to load the mode
+tm_dout     output     dvdd logic              serial readback
+==========  =========  ======================  ==============================================
+
+Operating conditions
+--------------------
+
+===============================  ================================
+Parameter                        Range
+===============================  ================================
+avdd                             3.0 V to 3.6 V
+dvdd                             1.08 V to 1.32 V, or absent
+Temperature                      -20 C to 85 C
+Reference current into ibias     10 uA
+Load                             2 pF
+Input common-mode                avss to avdd
+===============================  ================================
+
+The system holds tm_rst_n low while dvdd comes up. With dvdd absent the
+amplifier is in normal mode.
+
+Electrical characteristics
+--------------------------
+
+The table gives each figure at the four corners of the sign-off run
+(``signoff run signoff/kunra.toml``, the run that CI makes): tt (3.3 V,
+27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V,
+-20 C). Slow and fast corners take the kit's worst and best cap and res
+corners with them. The view "extracted" means that the input stage runs from
+its extracted layout (capacitance only) and the other blocks from their
+schematics with estimated wire loads. The view "model" is the Verilog-A
+model, with its parameters taken from the blocks at the same corner. The
+amplifier is a follower with its input through 1 kOhm, or its loop broken at
+inn with the output held at VDD/2, as the Benches section of the README
+describes. Noise comes from .noise with the 1 kOhm source resistor made
+silent, so it is the amplifier's own.
+
+.. include:: datasheet_tables.rst
+
+Limits of the specification: GBW at least 8 MHz and phase margin at least
+55 deg at every corner and at 0.05 V, VDD/2 and VDD-0.05 V; GBW maximum over
+minimum at most 1.35; DC gain at least 65 dB; offset sigma at most 3 mV;
+follower DC error at most 12 mV in every sample; supply current at most
+350 uA at tt.
+
+Typical curves
+--------------
+
+Each curve is from ``make sim`` at tt with the input stage extracted.
+
+.. image:: gbw_cm_tt.png
+
+.. image:: open_loop_tt.png
+
+.. image:: ramp_tt.png
+
+.. image:: step_tt.png
+
+.. image:: noise_tt.png
+
+.. image:: rejection_tt.png
+
+.. image:: kunra_input_layout.png
+
+Test mode
+---------
+
+The test register takes a three-bit code, most significant bit first on
+rising edges of tm_clk while tm_upd is low, and loads it into the mode
+register on a rising edge of tm_clk while tm_upd is high. tm_dout returns the
+shift register's most significant bit. The codes, the serial timing and the
+tester procedure are in the Test mode description.
+
+=====  ==============  ===========================================================
+Code   Mode            Analog action
+=====  ==============  ===========================================================
+000    normal          switch gates on vswn and vswp, copies off, atest open
+001    N pair only     P pair starved, N switch off (common-mode 1.5 V and above)
+010    P pair only     N pair starved, P switch off (common-mode 1.6 V and below)
+011    P tail copy     one tenth of the P tail out of atest
+100    N tail copy     one tenth of the N tail into atest
+101    normal          reserved
+110    normal          reserved
+111    normal          reserved
+=====  ==============  ===========================================================
+
+The tester works at VDD/2, loads a code, waits 10 us, and then measures the
+supply current, the follower output or the atest current.
+
+Not simulated
+-------------
+
+- Mismatch outside the offset and tracking benches (40 samples at ss_cold).
+  The tail copies, the test mode and the datasheet benches run on the
+  nominal models only.
+- Layout of any block other than kunra_input. The bias, summing, output,
+  shifter and mux blocks are schematics with estimated wire loads, and the
+  extraction of kunra_input is capacitance only.
+- The test register after place and route at transistor level. The
+  transistor netlist comes from synthesis on the typical Liberty, without the
+  clock tree or the buffers of the routed design.
+- Noise in the time domain. The figures come from .noise at the follower's
+  operating point, and ngspice devices are silent in transient.
+- Loads other than 2 pF, apart from the 100 kOhm feedback pair of the swing
+  bench.
+- Supplies and temperatures between the four corners, apart from the crossing
+  runs outside CI (doc/crossings.rst).
+- Every code-to-code change at transistor level in CI. The full matrix runs as
+  ``make modes-matrix``, with its result in the Test mode description.
+- Latch-up, ESD, electromigration and ageing.

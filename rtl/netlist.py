@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "rtl" / "kunra_testreg.sv"
+SCRIPT = ROOT / "rtl" / "kunra_testreg.tcl"
+OUTPUT = ROOT / "build" / "rtl"
+TOP = "kunra_testreg"
+
+SUPPLIES = {"VDD": "dvdd", "VSS": "avss"}
+PORTS = ["tm_rst_n", "tm_clk", "tm_din", "tm_upd", "tm_dout",
+         "n_only", "n_only_b", "p_only", "p_only_b", "p_copy", "p_copy_b", "n_copy", "n_copy_b"]
+CORNER = "typ_1p20V_25C"
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_cells(path):
+    """Port order of every subcircuit in the kit's standard-cell SPICE."""
+    cells = {}
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cells[words[1]] = [word for word in words[2:] if "=" not in word]
+    if not cells:
+        raise NetlistError(f"no subcircuits in {path}")
+    return cells
+
+
+def net_names(module):
+    names = {}
+    for name, port in module["ports"].items():
+        for index, bit in enumerate(port["bits"]):
+            names[bit] = name if len(port["bits"]) == 1 else f"{name}_{index}"
+    for name, net in sorted(module["netnames"].items()):
+        if net["hide_name"]:
+            continue
+        for index, bit in enumerate(net["bits"]):
+            if isinstance(bit, int) and bit not in names:
+                label = name if len(net["bits"]) == 1 else f"{name}_{index}"
+                names[bit] = re.sub(r"\W", "_", label)
+    return names
+
+
+def subcircuit(module, cells, header):
+    ports = list(module["ports"])
+    if ports != PORTS:
+        raise NetlistError(f"ports of {TOP} are {ports}, expected {PORTS}")
+    for name in PORTS:
+        if len(module["ports"][name]["bits"]) != 1:
+            raise NetlistError(f"port {name} is not one bit wide")
+
+    # a port tied to another port or a constant has no cell to drive it in SPICE
+    port_bits = [module["ports"][name]["bits"][0] for name in PORTS]
+    if len(set(port_bits)) != len(port_bits) or not all(isinstance(b, int) for b in port_bits):
+        raise NetlistError("a port of the netlist is shorted to another port or a constant")
+
+    names = net_names(module)
+    lines = header + [f".subckt {TOP} dvdd avss {' '.join(PORTS)}"]
+    for number, (name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in cells:
+            raise NetlistError(f"cell {kind} ({name}) is not in the kit's SPICE")
+        instance = f"x{number}"
+        nets = []
+        for pin in cells[kind]:
+            if pin in SUPPLIES:
+                nets.append(SUPPLIES[pin])
+                continue
+            bits = cell["connections"].get(pin)
+            direction = cell.get("port_directions", {}).get(pin)
+            if bits is None:
+                if direction != "output":
+                    raise NetlistError(f"input {pin} of {name} ({kind}) is not connected")
+                nets.append(f"{instance}_{pin.lower()}")
+                continue
+            if len(bits) != 1 or not isinstance(bits[0], int):
+                raise NetlistError(f"pin {pin} of {name} ({kind}) is tied to {bits}")
+            nets.append(names.get(bits[0], f"net{bits[0]}"))
+        unknown = set(cell["connections"]) - set(cells[kind])
+        if unknown:
+            raise NetlistError(f"{name} ({kind}) has pins {sorted(unknown)} not in the kit's SPICE")
+        lines.append(f"{instance} {' '.join(nets)} {kind}")
+    lines.append(f".ends {TOP}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    liberty = kit / "lib" / f"sg13g2_stdcell_{CORNER}.lib"
+    spice = kit / "spice" / "sg13g2_stdcell.spice"
+    yosys = shutil.which("yosys")
+    try:
+        for path in (liberty, spice):
+            if not path.is_file():
+                raise NetlistError(f"{path} not found")
+        if yosys is None:
+            raise NetlistError("yosys not found")
+
+        OUTPUT.mkdir(parents=True, exist_ok=True)
+        netlist_json = OUTPUT / f"{TOP}.json"
+        environment = dict(os.environ, LIBERTY=str(liberty), DESIGN=str(DESIGN),
+                           NETLIST_JSON=str(netlist_json),
+                           NETLIST_VERILOG=str(OUTPUT / f"{TOP}.v"))
+        with open(OUTPUT / "yosys.log", "w") as log:
+            result = subprocess.run([yosys, "-c", str(SCRIPT)], env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise NetlistError(f"yosys failed, see {OUTPUT / 'yosys.log'}")
+
+        module = json.loads(netlist_json.read_text())["modules"][TOP]
+        header = [
+            f"* generated by rtl/netlist.py from rtl/kunra_testreg.sv, Yosys onto sg13g2_stdcell {CORNER}",
+            f".include {spice}",
+        ]
+        text = subcircuit(module, kit_cells(spice), header)
+    except (NetlistError, KeyError, json.JSONDecodeError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+
+    (OUTPUT / f"{TOP}.spice").write_text(text)
+    print(f"wrote {OUTPUT / f'{TOP}.spice'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

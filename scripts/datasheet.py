@@ -1,0 +1,160 @@
+"""Writes doc/datasheet_tables.rst from the run folders of ``signoff run signoff/kunra.toml``."""
+import csv
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "build" / "signoff" / "kunra" / "spec"
+TARGET = ROOT / "doc" / "datasheet_tables.rst"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# parameter, unit, bench, figure, scale, digits, view
+ELECTRICAL = [
+    ("GBW into 2 pF, common-mode 0.05 V", "MHz", "loop", "gbw_low_mhz", 1, 1, "extracted"),
+    ("GBW into 2 pF, VDD/2", "MHz", "loop", "gbw_mid_mhz", 1, 1, "extracted"),
+    ("GBW into 2 pF, VDD-0.05 V", "MHz", "loop", "gbw_high_mhz", 1, 1, "extracted"),
+    ("Phase margin, 0.05 V", "deg", "loop", "pm_low_deg", 1, 1, "extracted"),
+    ("Phase margin, VDD/2", "deg", "loop", "pm_mid_deg", 1, 1, "extracted"),
+    ("Phase margin, VDD-0.05 V", "deg", "loop", "pm_high_deg", 1, 1, "extracted"),
+    ("GBW max over min, 0.05 V to VDD-0.05 V", "", "cmsweep", "gbw_ratio", 1, 3, "extracted"),
+    ("Least phase margin over common-mode", "deg", "cmsweep", "pm_min_deg", 1, 1, "extracted"),
+    ("DC gain, least over 0.1 V to VDD-0.1 V", "dB", "dcgain", "gain_min_db", 1, 1, "extracted"),
+    ("gm(MO1)·Rz", "", "loop", "gm_rz_mid", 1, 2, "extracted"),
+    ("Slew rate, rising", "V/us", "step", "slew_rise_v_us", 1, 1, "extracted"),
+    ("Slew rate, falling", "V/us", "step", "slew_fall_v_us", 1, 1, "extracted"),
+    ("Settling to VDD/8192, full-scale rising step", "ns", "step", "settle_rise_ns", 1, 0, "extracted"),
+    ("Settling to VDD/8192, full-scale falling step", "ns", "step", "settle_fall_ns", 1, 0, "extracted"),
+    ("Settling to 0.1 %, 0.1 V step", "ns", "step", "settle_small_ns", 1, 0, "extracted"),
+    ("Overshoot, 0.1 V step", "%", "step", "overshoot_small_pct", 1, 2, "extracted"),
+    ("Input noise at 1 kHz, VDD/2", "nV/rtHz", "noise", "en_mid_1k_nv", 1, 0, "extracted"),
+    ("Input noise at 100 kHz, VDD/2", "nV/rtHz", "noise", "en_mid_100k_nv", 1, 1, "extracted"),
+    ("Input noise at 1 MHz, VDD/2", "nV/rtHz", "noise", "en_mid_1m_nv", 1, 1, "extracted"),
+    ("Output noise, 1 Hz to 100 MHz, VDD/2", "uV rms", "noise", "onoise_total_mid_uv", 1, 0, "extracted"),
+    ("PSRR from avdd, 10 Hz", "dB", "psrr", "psrr_pos_dc_db", 1, 1, "extracted"),
+    ("PSRR from avdd, 1 MHz", "dB", "psrr", "psrr_pos_1m_db", 1, 1, "extracted"),
+    ("PSRR from avss, 10 Hz", "dB", "psrr", "psrr_neg_dc_db", 1, 1, "extracted"),
+    ("PSRR from avss, 1 MHz", "dB", "psrr", "psrr_neg_1m_db", 1, 1, "extracted"),
+    ("CMRR, 10 Hz, VDD/2", "dB", "psrr", "cmrr_dc_db", 1, 1, "extracted"),
+    ("CMRR, 1 MHz, VDD/2", "dB", "psrr", "cmrr_1m_db", 1, 1, "extracted"),
+    ("Output swing, low end", "V", "swing", "swing_low_v", 1, 3, "extracted"),
+    ("Output swing, high end", "V", "swing", "swing_high_v", 1, 3, "extracted"),
+    ("Follower error on the rail-to-rail ramp", "mV", "ramp", "ramp_err_mv", 1, 2, "extracted"),
+    ("Start-up to 12 mV after avdd ramps", "us", "powerup", "settle_us", 1, 2, "extracted"),
+    ("Supply current, largest of three inputs", "uA", "idd", "idd_ua", 1, 1, "extracted"),
+    ("Tail copy error, N, pin 0.5 V to 2.5 V", "%", "copy", "copy_n_err_pct", 1, 2, "extracted"),
+    ("Tail copy error, P, pin 0.5 V to 2.5 V", "%", "copy", "copy_p_err_pct", 1, 2, "extracted"),
+    ("Model GBW against transistors, worst", "%", "model", "gbw_error_pct", 1, 2, "model"),
+]
+
+# test mode at VDD/2 with the register acting at transistor level
+TESTMODE = [
+    ("Supply current, normal", "uA", "modes_mid", "idd_dvdd_late_ua", 1, 1, "extracted"),
+    ("Supply current, 001 N pair only", "uA", "modes_mid", "idd_normal_to_n_only_ua", 1, 1, "extracted"),
+    ("Supply current, 010 P pair only", "uA", "modes_mid", "idd_normal_to_p_only_ua", 1, 1, "extracted"),
+    ("Supply current, 011 P tail copy", "uA", "modes_mid", "idd_normal_to_p_copy_ua", 1, 1, "extracted"),
+    ("Supply current, 100 N tail copy", "uA", "modes_mid", "idd_p_copy_to_n_copy_ua", 1, 1, "extracted"),
+    ("Working pair current in 001 and 010, least", "uA", "modes_mid", "working_pair_min_ua", 1, 1, "extracted"),
+    ("Switch path current through every change, largest", "uA", "modes_mid", "switch_peak_ua", 1, 2, "extracted"),
+    ("atest current in 011 (out of the pin)", "uA", "modes_mid", "atest_p_copy_ua", 1, 3, "extracted"),
+    ("atest current in 100 (out of the pin)", "uA", "modes_mid", "atest_n_copy_ua", 1, 3, "extracted"),
+    ("Copy error against one tenth of the tail, pin 0.5 V to 2.5 V", "%", "testpin", "copy_err_pct", 1, 2, "extracted"),
+    ("Shifter delay, rising line", "ns", "testmux", "shift_rise_ns", 1, 1, "extracted"),
+    ("Shifter and mux static current", "nA", "testmux", "shift_idd_na", 1, 0, "extracted"),
+]
+
+# rows judged on mismatch samples at ss_cold
+SAMPLED = [
+    ("Offset sigma, 0.1 V", "mV", "offset_low"),
+    ("Offset sigma, VDD/2", "mV", "offset_mid"),
+    ("Offset sigma, VDD-0.1 V", "mV", "offset_high"),
+    ("Follower DC error, 0.15 V to VDD-0.15 V, worst sample", "mV", "tracking"),
+]
+
+
+def figures(folder):
+    values = {}
+    for name in ("run.log", "post.log", "command.log"):
+        path = folder / name
+        if not path.is_file():
+            continue
+        for line in path.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                try:
+                    values[match[1]] = float(match[2])
+                except ValueError:
+                    pass
+    return values
+
+
+def cell(bench, name, corner, scale, digits):
+    folder = RUN / bench / corner
+    if not folder.is_dir():
+        return "not run"
+    values = figures(folder)
+    if name not in values:
+        raise SystemExit(f"{bench} at {corner} printed no {name}")
+    return f"{values[name] * scale:.{digits}f}"
+
+
+def table(header, rows):
+    widths = [max(len(row[k]) for row in [header] + rows) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def sampled_rows():
+    path = RUN / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"{path} not found")
+    rows = {}
+    with open(path) as stream:
+        for row in csv.DictReader(stream):
+            rows[(row["row"], row["where"])] = row["value"]
+    result = []
+    for label, unit, name in SAMPLED:
+        matches = [float(value) for (row, where), value in rows.items() if row == name]
+        if not matches:
+            raise SystemExit(f"row {name} is not in {path}")
+
+        # a sigma row has one value, a row held in every sample has one a sample
+        result.append([label, unit, f"{max(matches):.2f}", "extracted"])
+    return result
+
+
+def corner_rows(entries):
+    rows = []
+    for label, unit, bench, name, scale, digits, view in entries:
+        rows.append([label, unit] + [cell(bench, name, corner, scale, digits) for corner in CORNERS]
+                    + [view])
+    return rows
+
+
+def main():
+    if not RUN.is_dir():
+        raise SystemExit(f"{RUN} not found: run signoff run signoff/kunra.toml first")
+    rows = corner_rows(ELECTRICAL)
+    text = [".. generated by scripts/datasheet.py from the run folders of"
+            " signoff run signoff/kunra.toml",
+            "",
+            table(["Parameter", "Unit"] + list(CORNERS) + ["View"], rows),
+            "",
+            ".. mismatch rows",
+            "",
+            table(["Parameter, ss_cold, 40 samples", "Unit", "Value", "View"], sampled_rows()),
+            "",
+            ".. test mode",
+            "",
+            table(["Test mode, VDD/2", "Unit"] + list(CORNERS) + ["View"], corner_rows(TESTMODE)),
+            ""]
+    TARGET.write_text("\n".join(text))
+    print(f"wrote {TARGET}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

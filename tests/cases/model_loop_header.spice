@@ -1,0 +1,2 @@
+* corner header for the model alone
+.param vdd=3.3

@@ -4,7 +4,9 @@ KUNRA is a rail-to-rail input, constant-gm buffer amplifier for the 3.3 V analog
 supply of IHP SG13G2, built from sg13_hv devices, cap_cmim and rppd. It drives
 a column SAR ADC and current-sense inputs as a unity-gain follower, with a
 unity-gain bandwidth above 8 MHz into 2 pF held flat from rail to rail. It
-works from 3.0 V to 3.6 V and from -20 C to 85 C.
+works from 3.0 V to 3.6 V and from -20 C to 85 C, and has a serial test mode
+that runs each input pair alone or copies a tenth of each tail current to the
+atest pin. doc/datasheet.rst is its reference manual.
 
 The input stage has complementary N and P pairs. A current switch steers the
 tail current of the pair that is running out of headroom through a 1:3 mirror
@@ -14,15 +16,17 @@ A folded-cascode summing stage and a Miller-compensated common-source output
 stage follow.
 
 ```
- avdd ────────┬──────────────────┬──────────────────────┬───────────
-              │                  │                      │
- ibias ──► kunra_bias ── nbias ncas ntail ptail pbias pload ─────┐
-              │ vswn vswp        │                      │       │
-              ▼                  ▼                      ▼       ▼
- inp ──► kunra_input ─ dn1 dn2 ─► kunra_summing ── s1 ──► kunra_output ──► out
- inn ──► N and P pairs,  dp1 dp2 ─► folded cascode,       CS, Cc, Rz
-         tails, switch            degenerated mirror
- avss ────────────────────────────────────────────────────────────
+ ibias ──► kunra_bias ── nbias ncas ntail ptail pbias pload, vswn vswp, ncc pcc
+                │
+                ▼
+           kunra_testmux ── gswn gswp gcn gcp ──┐
+                ▲                               ▼
+ inp, inn ─────────────────────────────► kunra_input ─ dn dp ─► kunra_summing ─ s1 ─► kunra_output ──► out
+                │                        pairs, tails, switch,   folded cascode       CS, Cc, Rz
+                │                        tail copies ─ tcn tcp ─► atest
+           kunra_levelshift x4 (avdd)
+                ▲
+           kunra_testreg (dvdd) ◄── tm_rst_n tm_clk tm_din tm_upd ──► tm_dout
 ```
 
 | Block | File | Contents |
@@ -31,8 +35,12 @@ stage follow.
 | kunra_input | spice/kunra_input.spice, layout/kunra_input.py | N pair (12/4) and P pair (24/2), ten-unit tails, switches MSWN and MSWP, two 1:3 mirrors with limiters, one-tenth tail copies MTNC and MTPC with their cascodes; drawn, and simulated from its extracted layout |
 | kunra_summing | spice/kunra_summing.spice | degenerated PMOS top mirror with self-biased cascodes, 35 uA NMOS bottom sources and cascodes |
 | kunra_output | spice/kunra_output.spice | NMOS common source at 100 uA, PMOS load, Cc = 1.0 pF cap_cmim, Rz about 4 kOhm rppd |
-| kunra_core | spice/kunra.spice | the four blocks wired, with the sense ports, copy cascode gates and copy drains of kunra_input brought out for benches |
-| kunra | spice/kunra.spice | top level with the final port list; ties the sense ports to their rails and the copy cascode gates off |
+| kunra_levelshift | spice/kunra_levelshift.spice | one hv latch shifter per mode line from dvdd to avdd, inactive while avdd ramps without dvdd and cleared when dvdd drops |
+| kunra_testmux | spice/kunra_testmux.spice | hv logic on avdd: transmission gates from vswn and vswp to the switch gates, hold and starved force pulls with break-before-make and interlock, copy cascode gates from ncc and pcc |
+| kunra_testreg | rtl/kunra_testreg.sv | three-bit serial shift register and one-hot mode register on dvdd; `make rtl` writes its transistor netlist from the kit's standard cells to build/rtl/kunra_testreg.spice |
+| kunra_core | spice/kunra.spice | the analog blocks wired, with the sense ports, the copy drains and the register's mode lines brought out for benches |
+| kunra | spice/kunra.spice | top level with the final port list: kunra_core with its sense ports on their rails and both copy drains on atest, and the test register |
+| model | model/kunra.va | Verilog-A model (doc/model.rst), compiled by OpenVAF with `make model` |
 
 ## Ports
 
@@ -47,22 +55,21 @@ stage follow.
 | tm_rst_n, tm_clk, tm_din, tm_upd | input | dvdd logic | test register reset, clock, serial data, update |
 | tm_dout | output | dvdd logic | serial readback |
 
-The test register, level shifters and test mux are not built yet, so dvdd,
-atest and the tm_* ports are present on kunra and unconnected inside. Their
-rules, and the tail copies that the mux will route to atest, are in
+The codes, serial order, timing and tester procedure of the test mode are in
 doc/test_mode.rst.
 
 kunra_input has ports of its own beyond the signal path. Every current that a
 row reads is taken at one of them, because extraction renumbers the devices
 inside the block.
 
-| Port | Function | Tied in kunra to |
+| Port | Function | Connected in kunra to |
 |---|---|---|
 | sense_swn, sense_swp | sources of the diode-side limiters, so they carry I(MSWN) and I(MSWP) | avdd, avss |
 | sense_mp, sense_mn | sources of the output-side limiters of the two 1:3 mirrors | avdd, avss |
 | sense_tn, sense_tp | sources of unit 0 of the N and P tails | avss, avdd |
-| gcn, gcp | gates of the copy cascodes, which switch the copies | avss, avdd |
-| tcn, tcp | drains of the copy cascodes | avss, avdd |
+| gcn, gcp | gates of the copy cascodes, which switch the copies | driven by kunra_testmux inside kunra_core |
+| tcn, tcp | drains of the copy cascodes | atest |
+| vswn, vswp | switch gates | driven by kunra_testmux inside kunra_core |
 
 ## Results
 
@@ -134,16 +141,24 @@ labels for the benches that probe them.
 
 The kit must be installed under `$PDK_ROOT` (default /opt/pdk) with
 `PDK=ihp-sg13g2`, and ngspice 45, KLayout's DRC deck of the kit, Magic,
-Netgen and signoff must be on the path. The Python packages, the klayout
-module among them, are listed in requirements.txt.
+Netgen, OpenVAF, Icarus Verilog, Yosys (with read_slang), OpenROAD and
+signoff must be on the path, with OpenROAD-flow-scripts in `$FLOW_HOME`
+(default /opt/orfs/flow). The Python packages, the klayout module among them,
+are listed in requirements.txt.
 
 | Command | Action |
 |---|---|
 | `make layout` | builds build/layout/kunra_input.gds from layout/kunra_input.py |
+| `make rtl` | synthesises the test register with Yosys and writes build/rtl/kunra_testreg.spice |
+| `make model` | compiles model/kunra.va with OpenVAF into build/model/kunra.osdi |
+| `make logic` | the register's self-checking bench and reset test in Icarus |
+| `make flow` | the register through the stock OpenROAD flow, with slack at the slow and fast corners |
 | `make layout-png` | also writes doc/kunra_input_layout.png |
-| `make sim` | follower on a slow rail-to-rail ramp and GBW against input common-mode at tt, writes doc/ramp_tt.png and doc/gbw_cm_tt.png |
+| `make sim` | the benches of the datasheet curves at tt, then writes the PNGs in doc/ |
 | `make test` | pytest, then the layout and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make crossings` | the short benches at the crossings of the ranges (doc/crossings.rst), outside CI |
+| `make model-records` | the follower's 12-bit settling and large-signal step from the model at four corners (doc/model.rst), outside CI |
+| `make modes-matrix` | every code-to-code change of the test mode at transistor level at four corners (doc/test_mode.rst), outside CI |
 
 `signoff` is the project's sign-off tool and is required to run the tests. It
 supplies the models, corners, seeds and cells to every bench, judges each
@@ -190,6 +205,17 @@ extracted from its layout.
 | rules | violations of LU.b and of the wide-line spacing in the drawn GDS, from layout/rules.py |
 | shifted | switch transitions with both references moved 50 mV inward |
 | follower | closed-loop bandwidth of the follower against the loop bench |
+| step | slew and 12-bit settling of the follower on full-scale steps, settling and overshoot of a 0.1 V step (datasheet only) |
+| noise | input-referred noise density from .noise at three common-modes (datasheet only) |
+| psrr | supply rejection from avdd and avss and common-mode rejection against frequency (datasheet only) |
+| swing | output range of an inverting stage of gain one before its error reaches 10 mV (datasheet only) |
+| model | Verilog-A model against the transistor loop bench at three common-modes, parameters from the blocks (command bench, kunra/model.py) |
+| logic | failures of the register's self-checking bench and unknown outputs after reset, Icarus (command bench, rtl/logic.py) |
+| flow | routing violations and worst setup and hold slack of the register through the stock OpenROAD flow (command bench, flow/flow.py) |
+| testreg | the register at transistor level loading 001 and 100, with dvdd absent |
+| testmux | level shifters and mux from kit cells on dvdd: rest without dvdd, delays, static current, break-before-make, interlock, gate levels in every code |
+| modes_low, modes_mid, modes_high | the register at transistor level through the changes that move the analog, one deck per common-mode (kunra/stimulus.py types out the tester sequence) |
+| testpin | each tail copy at atest against its tail unit, pin 0.5 V to 2.5 V, register acting |
 
 ## Planted faults
 
@@ -198,12 +224,16 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| swapped_switch_references | vswn and vswp swapped in the kunra_input instance of kunra_core | row switch_state_loop (both switches conduct at VDD/2; the GBW rows still pass) |
+| swapped_switch_references | vswn and vswp swapped in the kunra_testmux instance of kunra_core | row switch_state_loop (both switches conduct at VDD/2; the GBW rows still pass) |
+| nulling_resistor_inverse_gm | Rz sized to 1/gm(MO1), about 1 kOhm; the model's rz follows it | row nulling_resistor |
 | layout_mirror_diode | the diode unit of the NMOS 1:3 mirror drawn with its drain on tn | LVS of signoff/kunra_input.toml |
+| logic_shift_reversed | the shift register fills from its top bit, so a code lands reversed | row logic_bench |
 
 ## Documents
 
 - doc/design_review.rst: findings of the plan's reviews and the test or run that covers each.
 - doc/design_notes.rst: design failures met so far, with cause and fix.
 - doc/crossings.rst: the short benches at the crossings of the ranges.
-- doc/test_mode.rst: codes, serial order and safety rules of the test mode.
+- doc/datasheet.rst: the reference manual, with the electrical table at every corner.
+- doc/test_mode.rst: codes, register, serial timing, shifters, mux and tester procedure.
+- doc/model.rst: the Verilog-A model, its parameters and its records.
