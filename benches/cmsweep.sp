@@ -4,7 +4,6 @@
 
 * supplies and reference
 Vdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
 Iref avdd ibias 10u
 
 * switch paths, mirror outputs and one unit of each tail sensed, copies off
@@ -14,8 +13,8 @@ Vmn sense_mn 0 0
 Vmp avdd sense_mp 0
 Vtn sense_tn 0 0
 Vtp avdd sense_tp 0
-xdut avdd 0 ibias inp inn out sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp 0 avdd
-+ 0 dvdd 0 dvdd 0 dvdd 0 dvdd kunra_core
+xdut avdd 0 ibias inp inn out sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp 0 avdd 0 avdd
++ ncc pcc kunra_core
 
 * loop broken at inn: ebrk holds out at mid-supply, vstim carries the ac
 Vcm cm 0 {vdd/2}

@@ -4,7 +4,6 @@
 
 * supplies and reference
 Vdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
 Iref avdd ibias 10u
 
 * switch paths and one unit of each tail sensed
@@ -12,14 +11,12 @@ Vswn avdd sense_swn 0
 Vswp sense_swp 0 0
 Vtn sense_tn 0 0
 Vtp avdd sense_tp 0
-xdut avdd 0 ibias inp out out sense_swn sense_swp 0 avdd sense_tn sense_tp tcn tcp
-+ 0 dvdd 0 dvdd p_copy p_copy_b n_copy n_copy_b kunra_core
+xdut avdd 0 ibias inp out out sense_swn sense_swp 0 avdd sense_tn sense_tp
++ gcn gcp tcn tcp ncc pcc kunra_core
 
-* both copy lines together, which no code sets, so each copy is measured on its own drain
-Vpc p_copy 0 {on * dvdd}
-Vpcb p_copy_b 0 {(1 - on) * dvdd}
-Vnc n_copy 0 {on * dvdd}
-Vncb n_copy_b 0 {(1 - on) * dvdd}
+* copy cascode gates on their biases, or on their off rails as the mux will drive them
+Egn gcn 0 vol='on * v(ncc)'
+Egp gcp 0 vol='on * v(pcc) + (1 - on) * v(avdd)'
 
 * unity-gain follower, input at mid-supply
 Vcm cm 0 {vdd/2}

@@ -6,14 +6,12 @@
 
 * supplies and reference
 Vdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
 Iref avdd ibias 10u
 
 * switch paths sensed, copies off
 Vswn avdd sense_swn 0
 Vswp sense_swp 0 0
-xdut avdd 0 ibias inp inn out sense_swn sense_swp 0 avdd 0 avdd 0 avdd
-+ 0 dvdd 0 dvdd 0 dvdd 0 dvdd kunra_core
+xdut avdd 0 ibias inp inn out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc kunra_core
 
 * loop broken at inn, output held at mid-supply
 Vcm cm 0 {vcm}

@@ -39,7 +39,7 @@ Vtn sense_tn 0 0
 Vtp avdd sense_tp 0
 Vatest atest 0 1.5
 xdut avdd 0 ibias inp out out sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp atest atest
-+ n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b kunra_core
++ n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b kunra_testcore
 
 .control
 set wr_vecnames

@@ -4,7 +4,6 @@
 * supplies and reference; avss of the amplifier is driven apart from the bench ground
 Vdd avdd 0 dc {vdd} ac 0
 Vss avss 0 dc 0 ac 0
-Vdvdd dvdd avss {dvdd}
 Iref avdd ibias 10u
 
 * follower with a source in the feedback path for the common-mode run
@@ -14,8 +13,8 @@ Vfb inn out dc 0 ac 0
 Cload out 0 2p
 Vswn avdd sense_swn 0
 Vswp sense_swp avss 0
-xdut avdd avss ibias inp inn out sense_swn sense_swp avss avdd avss avdd avss avdd
-+ avss dvdd avss dvdd avss dvdd avss dvdd kunra_core
+xdut avdd avss ibias inp inn out sense_swn sense_swp avss avdd avss avdd avss avdd avss avdd
++ ncc pcc kunra_core
 
 .control
 set wr_vecnames

@@ -5,7 +5,6 @@
 
 * supplies and reference
 Vdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
 Iref avdd ibias 10u
 Iref2 avdd ibias2 10u
 
@@ -29,8 +28,7 @@ Vbrk out inn dc {vdd/2-vcm} ac 1
 Cload out 0 2p
 Vswn avdd sense_swn 0
 Vswp sense_swp 0 0
-xdut avdd 0 ibias inp inn out sense_swn sense_swp 0 avdd 0 avdd 0 avdd
-+ 0 dvdd 0 dvdd 0 dvdd 0 dvdd kunra_core
+xdut avdd 0 ibias inp inn out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc kunra_core
 
 .control
 set wr_vecnames

@@ -51,7 +51,7 @@ xshift_nc avdd_shift 0 pbias nc_in nc_in_b n_copy n_copy_b kunra_levelshift
 xmux avdd_mux 0 n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b
 + vswn vswp gswn gswp ncc pcc gcn gcp ntail ptail kunra_testmux
 
-* core wired as in kunra_core, switch and copy cascode gates from the mux
+* core wired as in kunra_testcore, switch and copy cascode gates from the mux
 xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc kunra_bias
 xinput avdd 0 inp out ibias pbias ntail ptail gswn gswp dn1 dn2 dp1 dp2
 + avdd 0 0 avdd 0 avdd gcn gcp atest atest kunra_input

@@ -36,7 +36,7 @@ Vswp sense_swp 0 0
 Vtn sense_tn 0 0
 Vtp avdd sense_tp 0
 xdut avdd 0 ibias inp out out sense_swn sense_swp 0 avdd sense_tn sense_tp atest atest
-+ n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b kunra_core
++ n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b kunra_testcore
 
 * test pin stepped through 0.5 V to 2.5 V in each copy code, 3 us a level
 Vpin atest 0 PWL(0 1.5 15u 1.5 15.1u 0.5 18u 0.5 18.1u 1.0 21u 1.0 21.1u 1.5

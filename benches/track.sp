@@ -4,7 +4,6 @@
 
 * supplies and reference
 Vdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
 Iref avdd ibias 10u
 
 * unity-gain follower, switch paths sensed, copies off
@@ -13,8 +12,7 @@ Rsrc src inp 1k
 Cload out 0 2p
 Vswn avdd sense_swn 0
 Vswp sense_swp 0 0
-xdut avdd 0 ibias inp out out sense_swn sense_swp 0 avdd 0 avdd 0 avdd
-+ 0 dvdd 0 dvdd 0 dvdd 0 dvdd kunra_core
+xdut avdd 0 ibias inp out out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc kunra_core
 
 .control
 set wr_vecnames

@@ -9,11 +9,11 @@ xreg dvdd avss tm_rst_n tm_clk tm_din tm_upd tm_dout n_only n_only_b p_only p_on
 
 * sense ports on their rails, both tail copies on atest
 xcore avdd avss ibias inp inn out avdd avss avss avdd avss avdd atest atest
-+ n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b kunra_core
++ n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b kunra_testcore
 .ends kunra
 
-* blocks wired, sense ports, copy drains and the register's mode lines brought out for benches
-.subckt kunra_core avdd avss ibias inp inn out
+* analog blocks with the level shifters and test mux, for the top and the test-mode benches
+.subckt kunra_testcore avdd avss ibias inp inn out
 + sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp tcn tcp
 + n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b
 xbias avdd avss ibias ncas ntail pbias ptail pload vswn vswp ncc pcc kunra_bias
@@ -27,6 +27,16 @@ xmux avdd avss n_only_hv n_only_hv_b p_only_hv p_only_hv_b p_copy_hv p_copy_hv_b
 + n_copy_hv n_copy_hv_b vswn vswp gswn gswp ncc pcc gcn gcp ntail ptail kunra_testmux
 
 xinput avdd avss inp inn ibias pbias ntail ptail gswn gswp dn1 dn2 dp1 dp2
++ sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp gcn gcp tcn tcp kunra_input
+xsumming avdd avss ibias ncas dn1 dn2 dp1 dp2 s1 kunra_summing
+xoutput avdd avss s1 out pload kunra_output
+.ends kunra_testcore
+
+* analog blocks alone, switch gates on their references, for the benches of the amplifier
+.subckt kunra_core avdd avss ibias inp inn out
++ sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp gcn gcp tcn tcp ncc pcc
+xbias avdd avss ibias ncas ntail pbias ptail pload vswn vswp ncc pcc kunra_bias
+xinput avdd avss inp inn ibias pbias ntail ptail vswn vswp dn1 dn2 dp1 dp2
 + sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp gcn gcp tcn tcp kunra_input
 xsumming avdd avss ibias ncas dn1 dn2 dp1 dp2 s1 kunra_summing
 xoutput avdd avss s1 out pload kunra_output
