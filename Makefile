@@ -4,7 +4,7 @@ CORNERS_CROSSED := ss_cold_passives_fast,ss_hot_res_low,ff_hot_low_supply,ff_col
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all layout layout-png rtl logic flow model model-records modes-matrix sim crossings test pytest signoff pending clean
+.PHONY: all layout layout-png rtl logic flow model model-records modes-matrix datasheet sim crossings test pytest signoff pending clean
 
 all: test
 
@@ -35,6 +35,11 @@ model-records: layout rtl
 modes-matrix: layout rtl
 	signoff sim records/modes_matrix.toml matrix_low matrix_mid matrix_high \
 		--corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/matrix
+
+# benches of the datasheet that no row holds, then the tables from them and the last signoff run
+datasheet: layout rtl
+	signoff sim signoff/kunra.toml step noise psrr swing --corner tt,ss_hot,ss_cold,ff_cold --out build/datasheet
+	$(PYTHON) scripts/datasheet.py
 
 sim: layout rtl
 	signoff sim signoff/kunra.toml ramp --corner tt

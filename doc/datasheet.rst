@@ -79,7 +79,10 @@ Electrical characteristics
 The table gives each figure at the four corners of the sign-off run
 (``signoff run signoff/kunra.toml``, the run that CI makes): tt (3.3 V,
 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V,
--20 C). Slow and fast corners take the kit's worst and best cap and res
+-20 C). Rows marked "extracted, sim" come from benches that no row holds,
+which the sign-off run skips. ``make datasheet`` runs them with ``signoff
+sim`` at the same corners and writes the tables (scripts/datasheet.py). A
+cell reads "not run" where a bench gave no figure. Slow and fast corners take the kit's worst and best cap and res
 corners with them. The view "extracted" means that the input stage runs from
 its extracted layout (capacitance only) and the other blocks from their
 schematics with estimated wire loads. The view "model" is the Verilog-A
@@ -144,6 +147,12 @@ supply current, the follower output or the atest current.
 Not simulated
 -------------
 
+- The test mux in the switch gate path for the amplifier rows. The benches of
+  the amplifier (loop, cmsweep, dcgain, offset, track, stage, latch, copy,
+  follower and the datasheet benches) use kunra_core, whose switch gates sit
+  on vswn and vswp directly. In normal mode the mux adds two transmission
+  gates that carry no DC current. The top-level benches (ramp, idd, powerup)
+  and the test-mode benches include it.
 - Mismatch outside the offset and tracking benches (40 samples at ss_cold).
   The tail copies, the test mode and the datasheet benches run on the
   nominal models only.

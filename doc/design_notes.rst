@@ -168,7 +168,7 @@ That brought the peak at VDD-0.05 V to 10.66 uA (ss_cold) but raised it at
 was taken out again. The delayed hold is kept. When the other single-pair
 code follows at once, the hold does not linger, because the new force starts
 slowly by itself, and the change then settles within 5 us (it took 6 us with
-the hold lingering). The peak stays at 11.03 uA (1.103 Ib) at VDD-0.05 V,
+the hold lingering). The peak stays at 11.05 uA (1.105 Ib) at VDD-0.05 V,
 ss_cold, after a reset from 010, and the row stands on the pending list.
 
 Floating switch gate from 001 to 010
@@ -207,3 +207,18 @@ testpin decks now set gmin to 1e-11 S, limit the time step to 20 ns and put
 100 MOhm across the reference, which moves the reference current by about
 0.2 %. The testmux deck sets gmin to 1e-11 S and has the same resistor. The
 other benches keep the defaults and an ideal reference source.
+
+Test mux in the amplifier benches
+---------------------------------
+
+With the shifters and the mux inside kunra_core, so that every bench of the
+amplifier ran through them, the first sign-off run of the test mode lost
+operating points that had converged before: 18 of the 40 offset samples and
+2 of the 40 tracking samples at ss_cold, the dc gain bench at ff_cold, and the
+common-mode sweep at ff_cold ran out of time. The shifters are latches, and
+Newton had one more bistable element to settle. kunra_core is back to the
+analog blocks alone, with the switch gates on vswn and vswp, and the benches
+of the amplifier use it as before. kunra_testcore adds the shifters and the
+mux, and the top kunra and the test-mode benches use it. In normal mode the
+mux puts two transmission gates in the switch gate path, which carry no DC
+current. The datasheet lists this under Not simulated.

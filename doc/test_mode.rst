@@ -187,6 +187,37 @@ Tester procedure
 In 011 the P copy sources about 0.97 uA out of atest, and in 100 the N copy
 sinks about 1.0 uA into it. In every other code atest carries leakage only.
 
+Verification
+------------
+
+The register is checked on its RTL by a self-checking bench and a reset test
+in Icarus (rows logic_bench and logic_reset), and at transistor level from
+its synthesised netlist by the testreg deck. The shifters and the mux are
+checked from kit cells on dvdd by the testmux deck. The whole circuit, with
+the register at transistor level, runs through the changes that move the
+analog in three modes decks, one per common-mode, and the testpin deck holds
+each copy against its tail unit with the pin at 0.5 V to 2.5 V.
+
+=====================  =============================================================
+Row group              Holds at every corner
+=====================  =============================================================
+modes_switch_peak_*    each switch path at or below 1.1 Ib through every change
+modes_switch_state_*   the smaller switch current at most 1 uA at the end of each code
+modes_idd_step_*       supply current 5 us after each change within 2 % of the code's
+                       settled value
+modes_dvdd_absent_*    supply current after dvdd drops in 001 within 2 % of normal
+modes_working_pair_*   the working pair at least 35 uA in 001 and 010 in their windows
+modes_starved_pair_*   the starved pair at most 1 uA in their windows
+modes_follow_*         follower error at most 12 mV at the end of each code in its window
+modes_atest_*          0.9 uA to 1.1 uA out of atest in 011, the same into it in 100,
+                       at most 1 nA in every other code
+testmux and shifter    rest without dvdd, dvdd drop, delays, static current,
+                       break-before-make, interlock, gate levels
+=====================  =============================================================
+
+The figures of each run are in the datasheet and in signoff/pending, which
+also lists the decks that stop in ngspice at some corners.
+
 Code matrix
 -----------
 

@@ -6,6 +6,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "kunra" / "spec"
+
+# benches that no row holds are not run by signoff run; make datasheet runs them
+EXTRA = ROOT / "build" / "datasheet" / "spec"
+EXTRA_BENCHES = ("step", "noise", "psrr", "swing")
 TARGET = ROOT / "doc" / "datasheet_tables.rst"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -22,24 +26,24 @@ ELECTRICAL = [
     ("Least phase margin over common-mode", "deg", "cmsweep", "pm_min_deg", 1, 1, "extracted"),
     ("DC gain, least over 0.1 V to VDD-0.1 V", "dB", "dcgain", "gain_min_db", 1, 1, "extracted"),
     ("gm(MO1)·Rz", "", "loop", "gm_rz_mid", 1, 2, "extracted"),
-    ("Slew rate, rising", "V/us", "step", "slew_rise_v_us", 1, 1, "extracted"),
-    ("Slew rate, falling", "V/us", "step", "slew_fall_v_us", 1, 1, "extracted"),
-    ("Settling to VDD/8192, full-scale rising step", "ns", "step", "settle_rise_ns", 1, 0, "extracted"),
-    ("Settling to VDD/8192, full-scale falling step", "ns", "step", "settle_fall_ns", 1, 0, "extracted"),
-    ("Settling to 0.1 %, 0.1 V step", "ns", "step", "settle_small_ns", 1, 0, "extracted"),
-    ("Overshoot, 0.1 V step", "%", "step", "overshoot_small_pct", 1, 2, "extracted"),
-    ("Input noise at 1 kHz, VDD/2", "nV/rtHz", "noise", "en_mid_1k_nv", 1, 0, "extracted"),
-    ("Input noise at 100 kHz, VDD/2", "nV/rtHz", "noise", "en_mid_100k_nv", 1, 1, "extracted"),
-    ("Input noise at 1 MHz, VDD/2", "nV/rtHz", "noise", "en_mid_1m_nv", 1, 1, "extracted"),
-    ("Output noise, 1 Hz to 100 MHz, VDD/2", "uV rms", "noise", "onoise_total_mid_uv", 1, 0, "extracted"),
-    ("PSRR from avdd, 10 Hz", "dB", "psrr", "psrr_pos_dc_db", 1, 1, "extracted"),
-    ("PSRR from avdd, 1 MHz", "dB", "psrr", "psrr_pos_1m_db", 1, 1, "extracted"),
-    ("PSRR from avss, 10 Hz", "dB", "psrr", "psrr_neg_dc_db", 1, 1, "extracted"),
-    ("PSRR from avss, 1 MHz", "dB", "psrr", "psrr_neg_1m_db", 1, 1, "extracted"),
-    ("CMRR, 10 Hz, VDD/2", "dB", "psrr", "cmrr_dc_db", 1, 1, "extracted"),
-    ("CMRR, 1 MHz, VDD/2", "dB", "psrr", "cmrr_1m_db", 1, 1, "extracted"),
-    ("Output swing, low end", "V", "swing", "swing_low_v", 1, 3, "extracted"),
-    ("Output swing, high end", "V", "swing", "swing_high_v", 1, 3, "extracted"),
+    ("Slew rate, rising", "V/us", "step", "slew_rise_v_us", 1, 1, "extracted, sim"),
+    ("Slew rate, falling", "V/us", "step", "slew_fall_v_us", 1, 1, "extracted, sim"),
+    ("Settling to VDD/8192, full-scale rising step", "ns", "step", "settle_rise_ns", 1, 0, "extracted, sim"),
+    ("Settling to VDD/8192, full-scale falling step", "ns", "step", "settle_fall_ns", 1, 0, "extracted, sim"),
+    ("Settling to 0.1 %, 0.1 V step", "ns", "step", "settle_small_ns", 1, 0, "extracted, sim"),
+    ("Overshoot, 0.1 V step", "%", "step", "overshoot_small_pct", 1, 2, "extracted, sim"),
+    ("Input noise at 1 kHz, VDD/2", "nV/rtHz", "noise", "en_mid_1k_nv", 1, 0, "extracted, sim"),
+    ("Input noise at 100 kHz, VDD/2", "nV/rtHz", "noise", "en_mid_100k_nv", 1, 1, "extracted, sim"),
+    ("Input noise at 1 MHz, VDD/2", "nV/rtHz", "noise", "en_mid_1m_nv", 1, 1, "extracted, sim"),
+    ("Output noise, 1 Hz to 100 MHz, VDD/2", "uV rms", "noise", "onoise_total_mid_uv", 1, 0, "extracted, sim"),
+    ("PSRR from avdd, 10 Hz", "dB", "psrr", "psrr_pos_dc_db", 1, 1, "extracted, sim"),
+    ("PSRR from avdd, 1 MHz", "dB", "psrr", "psrr_pos_1m_db", 1, 1, "extracted, sim"),
+    ("PSRR from avss, 10 Hz", "dB", "psrr", "psrr_neg_dc_db", 1, 1, "extracted, sim"),
+    ("PSRR from avss, 1 MHz", "dB", "psrr", "psrr_neg_1m_db", 1, 1, "extracted, sim"),
+    ("CMRR, 10 Hz, VDD/2", "dB", "psrr", "cmrr_dc_db", 1, 1, "extracted, sim"),
+    ("CMRR, 1 MHz, VDD/2", "dB", "psrr", "cmrr_1m_db", 1, 1, "extracted, sim"),
+    ("Output swing, low end", "V", "swing", "swing_low_v", 1, 3, "extracted, sim"),
+    ("Output swing, high end", "V", "swing", "swing_high_v", 1, 3, "extracted, sim"),
     ("Follower error on the rail-to-rail ramp", "mV", "ramp", "ramp_err_mv", 1, 2, "extracted"),
     ("Start-up to 12 mV after avdd ramps", "us", "powerup", "settle_us", 1, 2, "extracted"),
     ("Supply current, largest of three inputs", "uA", "idd", "idd_ua", 1, 1, "extracted"),
@@ -61,7 +65,6 @@ TESTMODE = [
     ("atest current in 100 (out of the pin)", "uA", "modes_mid", "atest_n_copy_ua", 1, 3, "extracted"),
     ("Copy error against one tenth of the tail, pin 0.5 V to 2.5 V", "%", "testpin", "copy_err_pct", 1, 2, "extracted"),
     ("Shifter delay, rising line", "ns", "testmux", "shift_rise_ns", 1, 1, "extracted"),
-    ("Shifter and mux static current", "nA", "testmux", "shift_idd_na", 1, 0, "extracted"),
 ]
 
 # rows judged on mismatch samples at ss_cold
@@ -90,9 +93,14 @@ def figures(folder):
 
 
 def cell(bench, name, corner, scale, digits):
-    folder = RUN / bench / corner
+    folder = (EXTRA if bench in EXTRA_BENCHES else RUN) / bench / corner
     if not folder.is_dir():
         return "not run"
+
+    # a run that ngspice stopped may still have printed stale figures
+    log = folder / "run.log"
+    if log.is_file() and "Timestep too small" in log.read_text():
+        return "stopped"
     values = figures(folder)
     if name not in values:
         raise SystemExit(f"{bench} at {corner} printed no {name}")

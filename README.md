@@ -38,8 +38,9 @@ stage follow.
 | kunra_levelshift | spice/kunra_levelshift.spice | one hv latch shifter per mode line from dvdd to avdd, inactive while avdd ramps without dvdd and cleared when dvdd drops |
 | kunra_testmux | spice/kunra_testmux.spice | hv logic on avdd: transmission gates from vswn and vswp to the switch gates, hold and starved force pulls with break-before-make and interlock, copy cascode gates from ncc and pcc |
 | kunra_testreg | rtl/kunra_testreg.sv | three-bit serial shift register and one-hot mode register on dvdd; `make rtl` writes its transistor netlist from the kit's standard cells to build/rtl/kunra_testreg.spice |
-| kunra_core | spice/kunra.spice | the analog blocks wired, with the sense ports, the copy drains and the register's mode lines brought out for benches |
-| kunra | spice/kunra.spice | top level with the final port list: kunra_core with its sense ports on their rails and both copy drains on atest, and the test register |
+| kunra_core | spice/kunra.spice | the four analog blocks with the switch gates on vswn and vswp, and the sense ports, copy cascode gates and copy drains brought out, for the benches of the amplifier |
+| kunra_testcore | spice/kunra.spice | the analog blocks with the level shifters and the test mux, sense ports, copy drains and the register's mode lines brought out, for the top and the test-mode benches |
+| kunra | spice/kunra.spice | top level with the final port list: kunra_testcore with its sense ports on their rails and both copy drains on atest, and the test register |
 | model | model/kunra.va | Verilog-A model (doc/model.rst), compiled by OpenVAF with `make model` |
 
 ## Ports
@@ -67,9 +68,9 @@ inside the block.
 | sense_swn, sense_swp | sources of the diode-side limiters, so they carry I(MSWN) and I(MSWP) | avdd, avss |
 | sense_mp, sense_mn | sources of the output-side limiters of the two 1:3 mirrors | avdd, avss |
 | sense_tn, sense_tp | sources of unit 0 of the N and P tails | avss, avdd |
-| gcn, gcp | gates of the copy cascodes, which switch the copies | driven by kunra_testmux inside kunra_core |
+| gcn, gcp | gates of the copy cascodes, which switch the copies | driven by kunra_testmux inside kunra_testcore |
 | tcn, tcp | drains of the copy cascodes | atest |
-| vswn, vswp | switch gates | driven by kunra_testmux inside kunra_core |
+| vswn, vswp | switch gates | driven by kunra_testmux inside kunra_testcore |
 
 ## Results
 
@@ -107,6 +108,12 @@ Offset and tracking use 40 mismatch samples at ss_cold.
 | Test-pin current with both copies off | at most 1 nA | 6.2 pA | ss_hot | input stage extracted |
 | LU.b and wide-line spacing, project's own script | 0 violations | 0 | drawn GDS | layout |
 | DRC (kit deck) and LVS of kunra_input | 0 errors, match | 0, match | drawn GDS | layout |
+| Model GBW against the transistors, three common-modes | at most 10 % | 3.74 % | ss_hot | model against input stage extracted |
+| Test register bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
+| Register flow: routing violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 39.1 ns, 0.146 ns | OpenROAD | routed register |
+| Switch path through every test-mode change, VDD/2 (own row) | at most 11 uA | 10.80 uA | ff_cold | input stage extracted |
+| Switch path through every test-mode change, VDD-0.05 V (own row) | at most 11 uA | 11.05 uA (missed) | ss_cold | input stage extracted |
+| Test-pin copy error, pin 0.5 V to 2.5 V, stretch | at most 5 % | 2.25 % | ff_cold | input stage extracted |
 
 Against the schematic of the input stage (`signoff sim signoff/kunra.toml loop
 offset --schematic`), the extracted core lowers GBW by 0.5 % to 1.8 % and
@@ -118,8 +125,11 @@ two more draws of 40 (`--seed 2` and `--seed 3`) the sigma at VDD-0.1 V was
 figure at VDD-0.1 V sits within the spread of a 40-sample estimate of the
 limit.
 
-Rows that are not met or whose part is not built yet are listed in
-signoff/pending, which CI prints. doc/crossings.rst holds the runs at the
+The test-mode decks at 0.05 V and VDD-0.05 V and the testmux deck stop in
+ngspice at ff_cold, and two testmux figures were missed in the last run.
+Those rows, the missed switch-path row and the rest of the rows that are not
+met are listed in signoff/pending, which CI prints. doc/datasheet.rst gives
+every figure at every corner. doc/crossings.rst holds the runs at the
 crossings of the ranges, outside CI.
 
 ## Layout
@@ -156,6 +166,7 @@ are listed in requirements.txt.
 | `make layout-png` | also writes doc/kunra_input_layout.png |
 | `make sim` | the benches of the datasheet curves at tt, then writes the PNGs in doc/ |
 | `make test` | pytest, then the layout and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make datasheet` | the datasheet benches at four corners, then doc/datasheet_tables.rst from them and the last signoff run |
 | `make crossings` | the short benches at the crossings of the ranges (doc/crossings.rst), outside CI |
 | `make model-records` | the follower's 12-bit settling and large-signal step from the model at four corners (doc/model.rst), outside CI |
 | `make modes-matrix` | every code-to-code change of the test mode at transistor level at four corners (doc/test_mode.rst), outside CI |
@@ -224,7 +235,7 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| swapped_switch_references | vswn and vswp swapped in the kunra_testmux instance of kunra_core | row switch_state_loop (both switches conduct at VDD/2; the GBW rows still pass) |
+| swapped_switch_references | vswn and vswp swapped in the kunra_input instance of kunra_core | row switch_state_loop (both switches conduct at VDD/2; the GBW rows still pass) |
 | nulling_resistor_inverse_gm | Rz sized to 1/gm(MO1), about 1 kOhm; the model's rz follows it | row nulling_resistor |
 | layout_mirror_diode | the diode unit of the NMOS 1:3 mirror drawn with its drain on tn | LVS of signoff/kunra_input.toml |
 | logic_shift_reversed | the shift register fills from its top bit, so a code lands reversed | row logic_bench |
