@@ -2,15 +2,27 @@
 .include spice/kunra.spice
 .csparam stop_time={stop}
 
-* gmin ten times the default, a 20 ns step limit and 100 MOhm across the reference
-* source: without them, gear stops with a timestep too small at ibias on some code changes
-.options gmin=1e-11
+* gmin ten times the default, backward Euler, a 20 ns step limit, and 1 pF with
+* 100 MOhm on the reference below: with these alone the decks still stopped at
+* ff_cold, and with the clamp below as well they ran through at every corner
+.options gmin=1e-11 maxord=1
 
-* supplies and reference
-Vdd avdd 0 {vdd}
-Iref avdd ibias 10u
+* supplies and reference ramp up from zero in the first microsecond, as on the
+* tester, so the deck starts from a trivial operating point: from the
+* operating point at full supply Newton, gmin and source stepping and the
+* transient fallback all failed at ff_cold and at VDD-0.05 V, tt
+Vdd avdd 0 PWL(0 0 1u {vdd})
+Iref avdd ibias PWL(0 0 1u 10u)
+* the reference source on the bench cannot drive ibias above avdd, and the
+* diode stands for that compliance; reverse biased by about 2 V it carries
+* about 1e-14 A. The decks stopped with "timestep too small" at ibias, and
+* with the clamp but without the settings above three of them stopped at the
+* clamp instead: Newton iterations were driving ibias above the supply (Design
+* notes, section Simulator tolerances of the test-mode decks)
 Cibias ibias 0 1p
 Ribias avdd ibias 100Meg
+Dclamp ibias avdd dclamp
+.model dclamp d
 
 * tester, 10 MHz, through its output resistance into the pad capacitance
 Rrst rst_src tm_rst_n 1k
@@ -28,7 +40,7 @@ xreg dvdd 0 tm_rst_n tm_clk tm_din tm_upd tm_dout n_only n_only_b p_only p_only_
 + p_copy p_copy_b n_copy n_copy_b kunra_testreg
 
 * follower at the deck's common-mode, every sense port read, atest held at 1.5 V
-Vin src 0 {vcm}
+Vin src 0 PWL(0 0 1u {vcm})
 Rsrc src inp 1k
 Cload out 0 2p
 Vswn avdd sense_swn 0
@@ -37,7 +49,7 @@ Vmn sense_mn 0 0
 Vmp avdd sense_mp 0
 Vtn sense_tn 0 0
 Vtp avdd sense_tp 0
-Vatest atest 0 1.5
+Vatest atest 0 PWL(0 0 1u 1.5)
 xdut avdd 0 ibias inp out out sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp atest atest
 + n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b kunra_testcore
 

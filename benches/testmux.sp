@@ -7,16 +7,25 @@
 .csparam supply={vdd}
 .csparam logic_high={dvdd}
 
-* gmin ten times the default and 100 MOhm across the reference source: without them,
-* gear stops with a timestep too small at ibias on some code changes
-.options gmin=1e-11
+* gmin ten times the default, backward Euler, and 1 pF with 100 MOhm on the
+* reference below: with these alone the deck still stopped at ff_cold, and
+* with the clamp below as well it ran through at every corner
+.options gmin=1e-11 maxord=1
 
 * avdd ramps with dvdd absent, dvdd follows at 14 us and drops at 72 us
 Vdd avdd 0 PWL(0 0 10u {vdd})
 Vdvdd dvdd 0 PWL(0 0 14u 0 15u {dvdd} 72u {dvdd} 73u 0)
 Iref avdd ibias PWL(0 0 10u 10u)
+* the reference source on the bench cannot drive ibias above avdd, and the
+* diode stands for that compliance; reverse biased by about 2 V it carries
+* about 1e-14 A. The decks stopped with "timestep too small" at ibias, and
+* with the clamp but without the settings above three of them stopped at the
+* clamp instead: Newton iterations were driving ibias above the supply (Design
+* notes, section Simulator tolerances of the test-mode decks)
 Cibias ibias 0 1p
 Ribias avdd ibias 100Meg
+Dclamp ibias avdd dclamp
+.model dclamp d
 Vshift avdd avdd_shift 0
 Vmux avdd avdd_mux 0
 
@@ -117,21 +126,24 @@ let delays[3] = fall_nc
 let shift_fall_ns = 1e9 * vecmax(delays)
 print shift_rise_ns shift_fall_ns
 
-* static supply current, shifters in both states and mux in every code
-meas tran shift_001 max ishift from=22u to=23.99u
-meas tran shift_000 max ishift from=26u to=27.99u
+* static supply current, shifters in both states and mux in every code, over
+* the last microsecond of each code (the last 0.8 us with both lines high),
+* once the starved force pulls have reached their rails and the delayed hold
+* has ended
+meas tran shift_001 max ishift from=23u to=23.99u
+meas tran shift_000 max ishift from=27.2u to=27.99u
 let currents = vector(5)
-meas tran mux_000 max imux from=17u to=19.99u
+meas tran mux_000 max imux from=19u to=19.99u
 let currents[0] = mux_000
-meas tran mux_001 max imux from=22u to=23.99u
+meas tran mux_001 max imux from=23u to=23.99u
 let currents[1] = mux_001
-meas tran mux_010 max imux from=30u to=31.99u
+meas tran mux_010 max imux from=31u to=31.99u
 let currents[2] = mux_010
-meas tran mux_011 max imux from=38u to=39.99u
+meas tran mux_011 max imux from=39u to=39.99u
 let currents[3] = mux_011
-meas tran mux_100 max imux from=46u to=47.99u
+meas tran mux_100 max imux from=47u to=47.99u
 let currents[4] = mux_100
-meas tran mux_both max imux from=67u to=67.99u
+meas tran mux_both max imux from=67.2u to=67.99u
 let shift_idd_na = 1e9 * (shift_001 * (shift_001 ge shift_000) + shift_000 * (shift_001 lt shift_000))
 let mux_idd_na = 1e9 * vecmax(currents)
 let mux_idd_both_na = 1e9 * mux_both

@@ -3,14 +3,24 @@
 .include spice/kunra.spice
 .csparam stop_time={stop}
 
-* gmin, step limit and reference source resistance as in the modes decks
-.options gmin=1e-11
+* gmin, integration, step limit and reference source as in the modes decks
+.options gmin=1e-11 maxord=1
 
-* supplies and reference
-Vdd avdd 0 {vdd}
-Iref avdd ibias 10u
+* supplies and reference ramp up from zero in the first microsecond, as in the
+* modes decks, so the deck starts from a trivial operating point (at full
+* supply the operating point failed at ff_cold)
+Vdd avdd 0 PWL(0 0 1u {vdd})
+Iref avdd ibias PWL(0 0 1u 10u)
+* the reference source on the bench cannot drive ibias above avdd, and the
+* diode stands for that compliance; reverse biased by about 2 V it carries
+* about 1e-14 A. The decks stopped with "timestep too small" at ibias, and
+* with the clamp but without the settings above three of them stopped at the
+* clamp instead: Newton iterations were driving ibias above the supply (Design
+* notes, section Simulator tolerances of the test-mode decks)
 Cibias ibias 0 1p
 Ribias avdd ibias 100Meg
+Dclamp ibias avdd dclamp
+.model dclamp d
 
 * tester, 10 MHz, through its output resistance into the pad capacitance
 Rrst rst_src tm_rst_n 1k
@@ -28,7 +38,7 @@ xreg dvdd 0 tm_rst_n tm_clk tm_din tm_upd tm_dout n_only n_only_b p_only p_only_
 + p_copy p_copy_b n_copy n_copy_b kunra_testreg
 
 * follower at VDD/2 as the tester runs it, tail units and switches sensed
-Vin src 0 {vdd/2}
+Vin src 0 PWL(0 0 1u {vdd/2})
 Rsrc src inp 1k
 Cload out 0 2p
 Vswn avdd sense_swn 0
@@ -39,7 +49,7 @@ xdut avdd 0 ibias inp out out sense_swn sense_swp 0 avdd sense_tn sense_tp atest
 + n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b kunra_testcore
 
 * test pin stepped through 0.5 V to 2.5 V in each copy code, 3 us a level
-Vpin atest 0 PWL(0 1.5 15u 1.5 15.1u 0.5 18u 0.5 18.1u 1.0 21u 1.0 21.1u 1.5
+Vpin atest 0 PWL(0 0 1u 1.5 15u 1.5 15.1u 0.5 18u 0.5 18.1u 1.0 21u 1.0 21.1u 1.5
 + 24u 1.5 24.1u 2.0 27u 2.0 27.1u 2.5 35u 2.5 35.1u 0.5 38u 0.5 38.1u 1.0
 + 41u 1.0 41.1u 1.5 44u 1.5 44.1u 2.0 47u 2.0 47.1u 2.5 50u 2.5)
 

@@ -151,8 +151,9 @@ Not simulated
   the amplifier (loop, cmsweep, dcgain, offset, track, stage, latch, copy,
   follower and the datasheet benches) use kunra_core, whose switch gates sit
   on vswn and vswp directly. In normal mode the mux adds two transmission
-  gates that carry no DC current. The top-level benches (ramp, idd, powerup)
-  and the test-mode benches include it.
+  gates and 300 kOhm in series with each switch gate, which carry no DC
+  current, and 2 pF reservoirs on vswn, vswp, ntail and ptail. The top-level
+  benches (ramp, idd, powerup) and the test-mode benches include it.
 - Mismatch outside the offset and tracking benches (40 samples at ss_cold).
   The tail copies, the test mode and the datasheet benches run on the
   nominal models only.

@@ -168,8 +168,32 @@ That brought the peak at VDD-0.05 V to 10.66 uA (ss_cold) but raised it at
 was taken out again. The delayed hold is kept. When the other single-pair
 code follows at once, the hold does not linger, because the new force starts
 slowly by itself, and the change then settles within 5 us (it took 6 us with
-the hold lingering). The peak stays at 11.05 uA (1.105 Ib) at VDD-0.05 V,
-ss_cold, after a reset from 010, and the row stands on the pending list.
+the hold lingering). After these three attempts the peak stood at 11.05 uA
+(1.105 Ib) at VDD-0.05 V, ss_cold, after a reset from 010.
+
+A fourth attempt looked at the first nanoseconds of the change. With the
+modes decks running at ff_cold (section Simulator tolerances of the test-mode
+decks), the peak at 0.05 V and VDD/2 read 11.12 uA: in 010 at 0.05 V the n
+switch carries the whole n tail, 10.68 uA at ff_cold, and on a change to 001
+or a reset the switch gate fell from avdd within a nanosecond (the hold, or
+the transmission gate onto vswn), and MSWN's gate-drain charge pulled the
+diode node of the 1:3 mirror down by 38 mV, which lifted the sensed current
+by 0.44 uA for about 10 ns. Every pull and transmission gate of the mux now
+reaches its switch gate through about 300 kOhm (rhigh), which gives the gate
+a time constant of about 30 ns (gswn) and 60 ns (gswp) at tt, above the 10 ns
+of the diode node, and the gates carry no dc current. Each reference got a
+2 pF reservoir in the mux as well, because a transmission gate closing a
+switch gate onto vswn took 0.23 V off it at tt; with the reservoir vswn stays
+within 25 mV below and 65 mV above its level (testmux bench, tt, input stage
+extracted). With both, and with the wider force pulls of the next section,
+the peak over every code change is 10.64 uA, 10.66 uA and 10.36 uA at 0.05 V,
+VDD/2 and VDD-0.05 V at tt, at most 10.83 uA at any corner (0.05 V and VDD/2,
+ff_cold), and 10.30 uA at VDD-0.05 V, ss_cold, where it had been 11.05 uA
+(signoff sim of modes_low, modes_mid and modes_high at the four corners,
+input stage extracted). The switch paths are judged from
+the point where the first change of the sequence (dvdd arriving) counts as
+settled: the modes decks now ramp avdd up from zero, and at VDD/2 both switches
+carry up to 11.5 uA while the amplifier starts, until 6 us at ss_cold.
 
 Floating switch gate from 001 to 010
 ------------------------------------
@@ -184,6 +208,34 @@ from avss to 1.3 V. The interlock now acts on each gate alone. The P hold
 waits only for the N force, which pulls the same gate the other way, and the
 P force waits for the N hold, so the two holds may overlap and no switch
 gate is left floating.
+
+Delayed hold: crossing current and static windows
+-------------------------------------------------
+
+The testmux bench read 983 nA for the shifters' static current and 248 nA for
+the mux with both single-pair lines high, against 200 nA and 10 nA, and these
+and solver noise was suspected. It was not. The windows of those figures
+started 2 us into a code and the delayed hold ends about 2.3 us after its set
+condition, so they caught the hold ending: the first inverter of the delay,
+long-channel devices on a ramp of about 1 V/us, drew up to 6.5 uA for about
+2 us while the ramp passed between the two thresholds, with a tail of some
+10 nA that lasted 3.7 us after the change. Two changes fixed it. XMFB, on the
+first inverter's output, takes the ramp to avss once that output starts to
+rise, so the crossing current ends at the edge and leaves no tail; and the
+static currents are now taken over the last microsecond of each code (the
+last 0.8 us with both lines high), once the starved pulls have reached their
+rails and the hold has ended. Over the four corners the shifters then read
+87 nA to 97 nA, and the mux at most 6.8 nA in any code and at most 1.7 nA
+with both lines high (signoff run, input stage extracted). Starving the first inverter's pull-up instead cut the crossing current to
+0.1 uA, but the next inverter then saw a slow edge and drew 53 uA for 0.6 us,
+and with the pull-down left strong the delay grew to 3.1 us; it was taken
+out.
+
+The starved force pulls were widened from 0.4 um to 0.6 um (n) and from
+1.2 um to 1.8 um (p), about 0.15 of a tail unit, because at ff_cold the force
+on gswp was still 130 mV off avss 4 us into code 001 (testmux bench, scratch
+run), against the 50 mV of the gate-level row. The switch peaks above were
+taken with the wider pulls.
 
 Simulator tolerances of the test-mode decks
 -------------------------------------------
@@ -207,6 +259,40 @@ testpin decks now set gmin to 1e-11 S, limit the time step to 20 ns and put
 100 MOhm across the reference, which moves the reference current by about
 0.2 %. The testmux deck sets gmin to 1e-11 S and has the same resistor. The
 other benches keep the defaults and an ideal reference source.
+
+Those settings only moved the stops. With the mux changes of this release the
+testmux deck stopped at ff_cold at 20.0 us, 26.5 us, 34.4 us or 66.4 us
+depending on the variant, and in some variants at tt or ss_cold; the modes
+deck at 0.05 V stopped at ff_cold at 62.4 us, and the modes and testpin decks
+lost their operating point at full supply at ff_cold and at VDD-0.05 V, tt.
+Each stop was "timestep too small" at ibias, most often as a delayed hold
+ended (when leaving 001 or 010) or as a shifter flipped. A small change
+anywhere let a copy through or moved the stop: 1 GOhm resistors on the
+limiter and copy nodes or on the drain nodes of the pairs, 2 pF, 5 pF or
+10 pF on ibias, a 5 ns, 8 ns or 20 ns step limit, maxord=2, another element
+order. maxord=1 (backward Euler) let one stopped copy through and the decks
+kept it, but the full runs with it still stopped. Of scratch copies of the
+ff_cold testmux deck, two of four reference capacitances stopped; with 2 pF
+on ntail and ptail none of three did, and with them on ncas one of three, so
+the tail reservoirs went into kunra_testmux; the deck still stopped at
+ff_cold with them.
+
+The bench's reference was an ideal 10 uA source into ibias, the drain of the
+reference cascode. A diode from ibias to avdd, which stands for the source's
+compliance and carries about 1e-14 A in the converged solution, let through
+all six scratch decks that had stopped (testmux at ff_cold from four design
+variants and at ss_cold with a 5 ns step limit, and the modes deck at 0.05 V,
+ff_cold). Without gmin, backward Euler and the 1 pF with 100 MOhm, the full
+set with the diode stopped three times, at tt (testmux), ff_cold (0.05 V) and
+ss_hot (VDD/2), and two of those stops named the diode: Newton iterations were
+driving ibias above the supply. With the diode and those settings together,
+the testmux, modes and testpin decks ran through at the four corners
+(signoff sim and signoff run). The decks also start from zero supplies
+ramped up in the first microsecond, and so does the ramp bench, which runs
+the whole kunra and lost its operating point at full supply at tt and ss_hot
+with this mux. Why an iteration throws ibias that far was not
+found; the stops are a property of ngspice with these models on this circuit,
+and a later change anywhere may bring one back.
 
 Test mux in the amplifier benches
 ---------------------------------

@@ -109,16 +109,20 @@ kunra_testmux is static hv logic on avdd. Each single-pair code first opens
 the transmission gates between the switch gates and their references, then
 turns on a hold pull on the switch that must turn off, and last a force pull
 on the switch that must carry the whole tail. The force pulls are starved to
-about a tenth of a tail unit (a device on ntail or ptail), so the forced gate
+about 0.15 of a tail unit (a device on ntail or ptail), so the forced gate
 and the tail node behind it move over a few microseconds, and the charge of
 the tail node never lifts the switch path past 1.1 Ib. On leaving a
 single-pair code the force is released first and the forced gate's
-transmission gates close. The hold lasts about 2 us longer, and then the
-held gate's transmission gates close. Transmission gates open at once but
-close over about 1 us, their gates driven through starved devices into small
-cap_cmim, so a switch gate also returns to its reference slowly. When the
-other single-pair code follows directly, the hold does not linger, because
-the new force starts slowly by itself.
+transmission gates close. The hold lasts about 2 us longer (a starved ramp
+on a cap_cmim into a long-channel inverter, whose output takes the ramp to
+avss once it starts to rise), and then the held gate's transmission gates
+close. Every pull and transmission gate reaches its switch gate through
+about 300 kOhm, so a switch gate moves with a time constant of about 30 ns
+(gswn) to 60 ns (gswp) whatever drives it, and 2 pF reservoirs on vswn and
+vswp, and on ntail and ptail, keep the bias lines still when a switch gate
+returns to its reference or a hold ends. When the other single-pair code follows
+directly, the hold does not linger, because the new force starts slowly by
+itself.
 
 The N-only and P-only requests are interlocked after the shifters. Each
 request needs its own line high and the other line low, so both lines high
@@ -201,7 +205,7 @@ each copy against its tail unit with the pin at 0.5 V to 2.5 V.
 =====================  =============================================================
 Row group              Holds at every corner
 =====================  =============================================================
-modes_switch_peak_*    each switch path at or below 1.1 Ib through every change
+modes_switch_peak_*    each switch path at or below 1.1 Ib through every code change
 modes_switch_state_*   the smaller switch current at most 1 uA at the end of each code
 modes_idd_step_*       supply current 5 us after each change within 2 % of the code's
                        settled value
@@ -215,8 +219,11 @@ testmux and shifter    rest without dvdd, dvdd drop, delays, static current,
                        break-before-make, interlock, gate levels
 =====================  =============================================================
 
-The figures of each run are in the datasheet and in signoff/pending, which
-also lists the decks that stop in ngspice at some corners.
+The figures of each run are in the datasheet, and signoff/pending lists what
+is not met. The test-mode decks start from zero supplies, run with gmin at
+1e-11 S and backward Euler, and model the bench's reference source with
+1 pF, 100 MOhm and a clamp diode to avdd (Design notes, section Simulator
+tolerances of the test-mode decks).
 
 Code matrix
 -----------
@@ -230,5 +237,8 @@ at tt and ss_cold, before the last change to the bench tolerances (the 100
 MOhm across the reference source). At ss_cold each of the three decks
 stopped with "timestep too small" at ibias (at 193 us, 213 us and 313 us),
 and at tt none finished within signoff's 30-minute limit of that run, so the
-full matrix has no figures yet. The decks now allow 120 minutes. The full
-matrix of codes does run on the RTL in the register bench.
+full matrix has no figures yet. The decks now allow 120 minutes. They share
+the body of the modes decks, so they start from zero supplies and have the
+clamp on the reference source, but they have not been run to the end since
+those changes. The full matrix of codes does run on the RTL in the register
+bench.

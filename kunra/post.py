@@ -335,7 +335,12 @@ def modes(vcm, sequence="reduced"):
     source, out = require(data, "v(src)", "v(out)")
 
     # switch paths through every change, and their normal state at each settled point
-    figure("switch_peak_ua", worst(np.maximum(np.abs(iswn), np.abs(iswp)), "max") * 1e6)
+    # avdd and the reference ramp up over the first microsecond of the modes decks
+    # and dvdd follows; the switch paths are judged over every code change, from
+    # the point where that first change counts as settled
+    after = time >= changes(SEQUENCES[sequence])[0][4]
+    figure("switch_peak_ua",
+           worst(np.maximum(np.abs(iswn[after]), np.abs(iswp[after])), "max") * 1e6)
     settled_state = []
     steps = []
     starved = []

@@ -60,7 +60,7 @@ TESTMODE = [
     ("Supply current, 011 P tail copy", "uA", "modes_mid", "idd_normal_to_p_copy_ua", 1, 1, "extracted"),
     ("Supply current, 100 N tail copy", "uA", "modes_mid", "idd_p_copy_to_n_copy_ua", 1, 1, "extracted"),
     ("Working pair current in 001 and 010, least", "uA", "modes_mid", "working_pair_min_ua", 1, 1, "extracted"),
-    ("Switch path current through every change, largest", "uA", "modes_mid", "switch_peak_ua", 1, 2, "extracted"),
+    ("Switch path current through every code change, largest", "uA", "modes_mid", "switch_peak_ua", 1, 2, "extracted"),
     ("atest current in 011 (out of the pin)", "uA", "modes_mid", "atest_p_copy_ua", 1, 3, "extracted"),
     ("atest current in 100 (out of the pin)", "uA", "modes_mid", "atest_n_copy_ua", 1, 3, "extracted"),
     ("Copy error against one tenth of the tail, pin 0.5 V to 2.5 V", "%", "testpin", "copy_err_pct", 1, 2, "extracted"),

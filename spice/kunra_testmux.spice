@@ -18,10 +18,37 @@ XT3 tgw_off tgw_n avdd avss kunra_testmux_inv
 XT4 tgv_p request_n_b request_p_b hold_p_b force_n_off avdd avss kunra_testmux_nand4
 XT5 tgv_n tgv_p avdd avss kunra_testmux_inv
 XT6 tgv_off tgv_n avdd avss kunra_testmux_inv
-XMTN1 gswn tgw_n vswn avss sg13_hv_nmos w=2u l=0.45u ng=1
-XMTP1 gswn tgw_p vswn avdd sg13_hv_pmos w=2u l=0.4u ng=1
-XMTN2 gswp tgv_n vswp avss sg13_hv_nmos w=2u l=0.45u ng=1
-XMTP2 gswp tgv_p vswp avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMTN1 pull_w tgw_n vswn avss sg13_hv_nmos w=2u l=0.45u ng=1
+XMTP1 pull_w tgw_p vswn avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMTN2 pull_v tgv_n vswp avss sg13_hv_nmos w=2u l=0.45u ng=1
+XMTP2 pull_v tgv_p vswp avdd sg13_hv_pmos w=2u l=0.4u ng=1
+
+* reservoirs: on leaving a single-pair code a transmission gate returns a
+* switch gate from its rail onto its reference, and without them the gate
+* (about 0.2 pF on gswn, 0.4 pF on gswp) took 0.23 V off vswn at tt; with
+* 2 pF each, vswn stays within 25 mV below and 65 mV above its level and vswp
+* within 84 mV through every change of the testmux bench at tt
+XCRN vswn avss cap_cmim w=36u l=36u
+XCRP vswp avdd cap_cmim w=36u l=36u
+
+* reservoirs on the tail gates: the starved pulls and delays of the mux hang
+* on ntail and ptail, and their drains swing rail to rail in nanoseconds when a
+* delayed hold ends; about 2 pF on each keeps that charge off the tail lines of
+* the input stage (about 1 pF of gate on ntail, 3 pF on ptail); in scratch runs
+* of the testmux deck at ff_cold the simulator also stopped less often with
+* them (Design notes, section Simulator tolerances of the test-mode decks)
+XCRT ntail avss cap_cmim w=36u l=36u
+XCRQ ptail avdd cap_cmim w=36u l=36u
+
+* every pull and transmission gate reaches a switch gate through about
+* 300 kOhm, so the gate moves with a time constant of about 30 ns (gswn) and
+* 60 ns (gswp) at tt, above the 10 ns of the 1:3 mirror's diode node: a gate
+* that fell from its rail in a nanosecond pushed that node through MSWN's
+* gate-drain charge and lifted the switch path by 0.44 uA (modes bench,
+* 0.05 V, ff_cold); the gates carry no dc current, so the resistors drop
+* nothing when settled
+XRW pull_w gswn avss rhigh w=0.5u l=110u b=0
+XRV pull_v gswp avss rhigh w=0.5u l=110u b=0
 
 * n pair only, hold then force
 * the hold (gswn to avss) sets once the gswn gates are open and the p force is
@@ -37,12 +64,12 @@ XH11 keep_n_b linger_n request_p_b avdd avss kunra_testmux_nand2
 XF1 force_n_x request_n hold_n tgv_off hold_p_b avdd avss kunra_testmux_nand4
 XF2 force_n force_n_x avdd avss kunra_testmux_inv
 XF3 force_n_off force_n avdd avss kunra_testmux_inv
-XMHN gswn hold_n avss avss sg13_hv_nmos w=1u l=0.45u ng=1
+XMHN pull_w hold_n avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* the force is starved to about a tenth of a tail unit, so gswp and tp fall over a
+* the force is starved to about 0.15 of a tail unit, so gswp and tp fall over a
 * few microseconds and the charge of tp never lifts the switch path past 1.1 Ib
-XMFN gswp force_n force_ns avss sg13_hv_nmos w=1u l=0.45u ng=1
-XMFNL force_ns ntail avss avss sg13_hv_nmos w=0.4u l=8u ng=1
+XMFN pull_v force_n force_ns avss sg13_hv_nmos w=1u l=0.45u ng=1
+XMFNL force_ns ntail avss avss sg13_hv_nmos w=0.6u l=8u ng=1
 
 * p pair only, hold then force
 * each force waits for the hold of the other code on the same gate, so opposite
@@ -55,11 +82,11 @@ XH9 linger_p_b hold_p_x ntail avdd avss kunra_testmux_linger
 XH12 linger_p linger_p_b avdd avss kunra_testmux_inv
 XH13 keep_p_b linger_p request_n_b avdd avss kunra_testmux_nand2
 XF4 force_p_b request_p hold_p_on tgw_off hold_n_b avdd avss kunra_testmux_nand4
-XMHP gswp hold_p_b avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMHP pull_v hold_p_b avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
 
 * starved the same way on ptail, for tn and the n switch path
-XMFP gswn force_p_b force_ps avdd sg13_hv_pmos w=2u l=0.4u ng=1
-XMFPL force_ps ptail avdd avdd sg13_hv_pmos w=1.2u l=8u ng=1
+XMFP pull_w force_p_b force_ps avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMFPL force_ps ptail avdd avdd sg13_hv_pmos w=1.8u l=8u ng=1
 
 * p tail copy, gcp from pcc or avdd
 * 1 um devices serve the few um2 of a copy cascode gate
@@ -134,10 +161,13 @@ XMN delay set_b starved avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XML starved ntail avss avss sg13_hv_nmos w=0.4u l=8u ng=1
 XC delay avss cap_cmim w=8u l=8u
 
-* long devices, so the slow edge draws little through the first inverter,
-* then two more to give the hold a sharp edge
+* long devices in the first inverter; once its output starts to rise, XMFB
+* takes the ramp to avss, so its crossing draws current only while the ramp
+* passes the upper threshold and no tail is left after the edge, then two more
+* inverters give the hold a sharp edge
 XMPI slow delay avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1
 XMNI slow delay avss avss sg13_hv_nmos w=0.5u l=2u ng=1
+XMFB starved slow avss avss sg13_hv_nmos w=0.5u l=2u ng=1
 XI1 sharp slow avdd avss kunra_testmux_inv
 XI2 y sharp avdd avss kunra_testmux_inv
 .ends kunra_testmux_linger

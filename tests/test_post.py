@@ -786,6 +786,20 @@ def test_modes_peak_at_either_switch(run_dir, capsys):
     assert figures(capsys)["switch_peak_ua"] == pytest.approx(10.5)
 
 
+def test_modes_peak_skips_power_up(run_dir, capsys):
+    # a switch path running high while avdd ramps up is no code change
+    make_modes(run_dir, 1.65)
+    data = read_wrdata(run_dir / "modes.txt")
+    iswn = data["iswn"].copy()
+    iswn[(data["time"] > 0.5e-6) & (data["time"] < 2.5e-6)] = 30e-6
+    names = ["time", "idd", "iatest", "iswn", "iswp", "inpair", "ippair", "v(src)", "v(out)",
+             "v(dvdd)"]
+    write(run_dir, "modes.txt", *[(name, iswn if name == "iswn" else data[name])
+                                  for name in names])
+    post.modes_mid()
+    assert figures(capsys)["switch_peak_ua"] == pytest.approx(10.5)
+
+
 def test_modes_mode_kept_without_dvdd(run_dir, capsys):
     make_modes(run_dir, 1.65)
     data = read_wrdata(run_dir / "modes.txt")
