@@ -226,10 +226,11 @@ static currents are now taken over the last microsecond of each code (the
 last 0.8 us with both lines high), once the starved pulls have reached their
 rails and the hold has ended. Over the four corners the shifters then read
 87 nA to 97 nA, and the mux at most 6.8 nA in any code and at most 1.7 nA
-with both lines high (signoff run, input stage extracted). Starving the first inverter's pull-up instead cut the crossing current to
-0.1 uA, but the next inverter then saw a slow edge and drew 53 uA for 0.6 us,
-and with the pull-down left strong the delay grew to 3.1 us; it was taken
-out.
+with both lines high (signoff run, input stage extracted). Starving both sides of the first inverter instead left its output slow, and
+the next inverter drew up to 53 uA for 0.6 us. Starving only its pull-up cut
+the crossing current to 0.1 uA but moved the threshold down, so the delay
+grew to 3.1 us, and the modes deck at VDD-0.05 V, tt, which then still
+started from full supply, lost its operating point. Both were taken out.
 
 The starved force pulls were widened from 0.4 um to 0.6 um (n) and from
 1.2 um to 1.8 um (p), about 0.15 of a tail unit, because at ff_cold the force
