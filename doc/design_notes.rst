@@ -173,7 +173,8 @@ the hold lingering). After these three attempts the peak stood at 11.05 uA
 
 A fourth attempt looked at the first nanoseconds of the change. With the
 modes decks running at ff_cold (section Simulator tolerances of the test-mode
-decks), the peak at 0.05 V and VDD/2 read 11.12 uA: in 010 at 0.05 V the n
+decks), the peak at 0.05 V and VDD/2 read 11.12 uA (signoff sim, input stage
+extracted): in 010 at 0.05 V the n
 switch carries the whole n tail, 10.68 uA at ff_cold, and on a change to 001
 or a reset the switch gate fell from avdd within a nanosecond (the hold, or
 the transmission gate onto vswn), and MSWN's gate-drain charge pulled the

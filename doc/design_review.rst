@@ -197,10 +197,10 @@ Review of the revised plan
      - The logic bench runs every code, the reserved ones included, on the
        RTL. The modes decks run eleven changes at transistor level in about
        3 minutes of CPU each (tt and ss_cold). ``make modes-matrix`` runs all
-       56 code-to-code changes at transistor level. Its one run (tt and
-       ss_cold) stopped or ran out of time and gave no figures, and it has
-       not been run to the end since (Test mode description, section Code
-       matrix).
+       56 code-to-code changes at transistor level. Its first run stopped
+       or ran out of time; after the changes to the test-mode decks it ran
+       through at tt with every row met, and the other corners have not been
+       run (Test mode description, section Code matrix).
    * - R10
      - Rows on idd within 2 % of normal cannot hold when a switch is forced,
        and each single-pair code works only inside a common-mode window.

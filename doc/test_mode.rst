@@ -237,8 +237,12 @@ at tt and ss_cold, before the last change to the bench tolerances (the 100
 MOhm across the reference source). At ss_cold each of the three decks
 stopped with "timestep too small" at ibias (at 193 us, 213 us and 313 us),
 and at tt none finished within signoff's 30-minute limit of that run, so the
-full matrix has no figures yet. The decks now allow 120 minutes. They share
-the body of the modes decks, so they start from zero supplies and have the
-clamp on the reference source, but they have not been run to the end since
-those changes. The full matrix of codes does run on the RTL in the register
-bench.
+full matrix had no figures. The decks now allow 120 minutes and share the
+body of the modes decks (zero-supply start, clamp on the reference source).
+With those, ``signoff sim records/modes_matrix.toml matrix_low matrix_mid
+matrix_high --corner tt`` ran all three decks through every change in about
+95 minutes on a shared machine, and every matrix row was met at tt (input
+stage extracted): switch path at most 10.70 uA at 0.05 V and VDD/2 and
+10.36 uA at VDD-0.05 V, supply step at most 0.033 %, atest off at most
+1.7 pA. The matrix has not been run at ss_hot, ss_cold or ff_cold since. The
+full matrix of codes does run on the RTL in the register bench.
