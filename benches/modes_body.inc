@@ -2,10 +2,14 @@
 .include spice/kunra.spice
 .csparam stop_time={stop}
 
-* gmin ten times the default, backward Euler, a 20 ns step limit, and 1 pF with
-* 100 MOhm on the reference below: with these alone the decks still stopped at
-* ff_cold, and with the clamp below as well they ran through at every corner
-.options gmin=1e-11 maxord=1
+* gmin ten times the default, a 20 ns step limit, and 1 pF with 100 MOhm on
+* the reference below: with these alone the decks still stopped at ff_cold, and
+* with the clamp below as well they ran through at every corner
+* gear of the second order, as in the other benches: backward Euler took about
+* 200 steps over each register edge and four times the cpu time
+* a 50 ns or 100 ns step limit stopped the decks at ff_cold (Design notes,
+* section CPU time of the test-mode decks)
+.options gmin=1e-11
 
 * supplies and reference ramp up from zero in the first microsecond, as on the
 * tester, so the deck starts from a trivial operating point: from the

@@ -27,7 +27,7 @@ xdut avdd 0 dvdd ibias inp out out atest tm_rst_n tm_clk tm_din tm_upd tm_dout k
 set wr_vecnames
 set wr_singlescale
 save src out
-tran 50n 220u
+tran 50n 220u 0 200n
 wrdata ramp.txt v(src) v(out)
 .endc
 .end

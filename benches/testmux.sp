@@ -79,7 +79,7 @@ save avdd vswn vswp gswn gswp ncc pcc gcn gcp
 + xmux.tgw_n xmux.tgw_p xmux.tgv_n xmux.tgv_p xmux.hold_n xmux.force_n xmux.hold_p_b xmux.force_p_b
 + xmux.pull_p_b xmux.copy_p_p xmux.copy_p_n xmux.pull_n xmux.copy_n_p xmux.copy_n_n
 + Vshift#branch Vmux#branch Vatest#branch
-tran 0.5n 80u 0 10n
+tran 0.5n 80u 0 40n
 
 * thresholds and currents, the test pin counted out of the pin
 let half = supply / 2

@@ -4,7 +4,7 @@
 .csparam stop_time={stop}
 
 * gmin, integration, step limit and reference source as in the modes decks
-.options gmin=1e-11 maxord=1
+.options gmin=1e-11
 
 * supplies and reference ramp up from zero in the first microsecond, as in the
 * modes decks, so the deck starts from a trivial operating point (at full

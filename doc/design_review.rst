@@ -196,11 +196,13 @@ Review of the revised plan
      - Full matrix on the RTL in Icarus, reduced changes at transistor level.
      - The logic bench runs every code, the reserved ones included, on the
        RTL. The modes decks run eleven changes at transistor level in about
-       3 minutes of CPU each (tt and ss_cold). ``make modes-matrix`` runs all
+       4 CPU-minutes each at every corner with gear of the second order
+       (15.6 CPU-minutes at tt with backward Euler, Design notes, section
+       CPU time of the test-mode decks). ``make modes-matrix`` runs all
        56 code-to-code changes at transistor level. Its first run stopped
        or ran out of time; after the changes to the test-mode decks it ran
-       through at tt with every row met, and the other corners have not been
-       run (Test mode description, section Code matrix).
+       through at tt with every row met, with backward Euler, and it has not
+       been run since (Test mode description, section Code matrix).
    * - R10
      - Rows on idd within 2 % of normal cannot hold when a switch is forced,
        and each single-pair code works only inside a common-mode window.

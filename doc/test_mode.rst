@@ -221,9 +221,11 @@ testmux and shifter    rest without dvdd, dvdd drop, delays, static current,
 
 The figures of each run are in the datasheet, and signoff/pending lists what
 is not met. The test-mode decks start from zero supplies, run with gmin at
-1e-11 S and backward Euler, and model the bench's reference source with
+1e-11 S and a 20 ns step limit, and model the bench's reference source with
 1 pF, 100 MOhm and a clamp diode to avdd (Design notes, section Simulator
-tolerances of the test-mode decks).
+tolerances of the test-mode decks). The modes and testpin decks integrate
+with gear of the second order, and the testmux deck with backward Euler
+(Design notes, section CPU time of the test-mode decks).
 
 Code matrix
 -----------
@@ -244,5 +246,7 @@ matrix_high --corner tt`` ran all three decks through every change in about
 95 minutes on a shared machine, and every matrix row was met at tt (input
 stage extracted): switch path at most 10.70 uA at 0.05 V and VDD/2 and
 10.36 uA at VDD-0.05 V, supply step at most 0.033 %, atest off at most
-1.7 pA. The matrix has not been run at ss_hot, ss_cold or ff_cold since. The
-full matrix of codes does run on the RTL in the register bench.
+1.7 pA. That run integrated with backward Euler. The matrix decks share the
+body of the modes decks and so now run with gear of the second order, and
+they have not been run again since, at tt or at ss_hot, ss_cold or ff_cold.
+The full matrix of codes does run on the RTL in the register bench.

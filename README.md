@@ -171,6 +171,11 @@ are listed in requirements.txt.
 | `make model-records` | the follower's 12-bit settling and large-signal step from the model at four corners (doc/model.rst), outside CI |
 | `make modes-matrix` | every code-to-code change of the test mode at transistor level at four corners (doc/test_mode.rst), outside CI |
 
+CI runs `.ci/run`, which installs the distribution's tools and the Python
+packages that it uses, runs `make test`, and ends by printing the CPU time
+that it used, which must stay under 100 CPU-minutes so that CI fits a machine
+with two cores.
+
 `signoff` is the project's sign-off tool and is required to run the tests. It
 supplies the models, corners, seeds and cells to every bench, judges each
 figure against the specification, and ends with a verdict. Only SIGNOFF PASS
