@@ -305,8 +305,9 @@ while a machine with two cores fits 100. The modes deck at VDD/2, tt, took
 extracted), and about 30,000 of them fell in the half microsecond of each
 register load. With backward Euler the simulator took about 200 steps over
 each tm_clk edge. Scratch copies of the first 22 us of that deck took 220 s
-with backward Euler, 158 s with trtol=14, 77 s with reltol=1e-3, 65 s with
-gear of the second order and 40 s with gear and reltol=1e-3. The last one
+with backward Euler, 158 s and 77 s with backward Euler and trtol=14 or
+reltol=1e-3, 65 s with gear of the second order and 40 s with gear and
+reltol=1e-3. The last one
 missed the change back to normal mode, whose supply current still read the
 value of 001 1.5 us after the update edge. reltol=1e-3 alone stopped the deck
 at 0.05 V, ff_cold, at 50.05 us ("trouble with node tm_rst_n").
@@ -318,10 +319,12 @@ The worst switch peaks read 10.83 uA at 0.05 V and VDD/2 (ff_cold) and
 10.39 uA at VDD-0.05 V (ss_hot), against 10.83 uA and 10.38 uA with backward
 Euler, and the deck at VDD/2, tt, read 10.658 uA with either method. A longer
 step limit would take out most of the 5,500 time points that the limit sets
-between changes, but with 50 ns or 100 ns the decks stopped within the first
-0.2 us at ff_cold, and with 100 ns also at tt and ss_hot at 0.05 V. With 50 ns
-and the start-up held to 20 ns steps by extra breakpoints, the deck at VDD/2,
-ff_cold, stopped at 22.77 us, where the lingering N hold ends.
+between changes. With 100 ns, four of the sixteen decks stopped within the
+first 0.2 us (0.05 V at tt and ss_hot, VDD/2 at ff_cold, testpin at tt) and
+one at 70.35 us (0.05 V, ff_cold). With 50 ns the three modes decks at ff_cold
+stopped within the first 0.2 us, and with the start-up held to 20 ns steps by
+extra breakpoints the deck at VDD/2, ff_cold, stopped at 22.77 us, where the
+lingering N hold ends.
 
 Every code change of the modes decks settles to 0.1 % (supply, switch and
 pair currents, output) within 4.5 us at the four corners, so a shorter time
@@ -333,17 +336,19 @@ The testmux deck keeps backward Euler, because with gear of the second order
 it stopped at ff_cold at 20.0 us, at the first code change. Its step limit
 went from 10 ns to 40 ns, which took its time points at tt from 20,000 to
 15,000. Its row figures at tt moved by at most 1 %, apart from the static
-current of the mux (3.63 nA to 3.73 nA, against 10 nA). The ramp bench got a 200 ns step
-limit in place of the 50 ns that its print step set, which more than halved
-its time with the ramp error moved by less than 0.01 mV. A 100 ns limit on the
+current of the mux (3.63 nA to 3.73 nA, against 10 nA). The ramp bench got a
+200 ns step limit in place of the 50 ns that its print step set, which more
+than halved its time with the ramp error moved by less than 0.01 mV. A 100 ns limit on the
 powerup bench stopped it at ff_cold at 1.78 us, and it keeps 20 ns.
 
 With the second-order decks alone, ``signoff run signoff/kunra.toml`` took
 98 CPU-minutes (13.4 minutes on eight cores), of which 45 in the modes decks,
 14 in testmux, 8.5 in cmsweep, 5.5 in powerup and 4.5 in dcgain. The two
-later step limits take off about 4 more. The stops above come from the same
-source as those of the previous section, and each longer step or shorter deck
-that would save more time waits for that to be found.
+later step limits take off about 4 more, and ``.ci/run`` on a clean clone
+with all of these changes took 83.8 CPU-minutes (11.7 minutes on eight
+cores), pytest and both sign-off configurations included. The stops above
+come from the same source as those of the previous section, and each longer
+step or shorter deck that would save more time waits for that to be found.
 
 Test mux in the amplifier benches
 ---------------------------------

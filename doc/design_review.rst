@@ -221,3 +221,28 @@ Review of the revised plan
        the pin held from 0.5 V to 2.5 V, at most 5 % at every corner), row
        copy_off (pin current with the gates off, at most 1 nA), and the copy
        current table in the Test mode description.
+
+Review of the complete release
+------------------------------
+
+The review of the complete release reported fifteen findings (F1 to F15).
+The table lists those that the project has changed so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F13
+     - CI took about 190 CPU-minutes, three quarters in the modes decks,
+       about 100 of the 120 minutes of a run on two cores.
+     - blocks a landing
+     - Modes and testpin decks on gear of the second order, longer step
+       limits on the testmux and ramp benches, CPU time printed by
+       ``.ci/run``.
+     - ``.ci/run`` on a clean clone: 83.8 CPU-minutes (Design notes,
+       section CPU time of the test-mode decks).
