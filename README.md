@@ -112,7 +112,7 @@ Offset and tracking use 40 mismatch samples at ss_cold.
 | Test register bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | Register flow: routing violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 39.1 ns, 0.146 ns | OpenROAD | routed register |
 | Switch path through every test-mode code change, 0.05 V and VDD/2 (own rows) | at most 11 uA | 10.83 uA | ff_cold | input stage extracted |
-| Switch path through every test-mode code change, VDD-0.05 V (own row) | at most 11 uA | 10.38 uA | ss_hot | input stage extracted |
+| Switch path through every test-mode code change, VDD-0.05 V (own row) | at most 11 uA | 10.39 uA | ss_hot | input stage extracted |
 | Test-pin copy error, pin 0.5 V to 2.5 V, stretch | at most 5 % | 2.25 % | ff_cold | input stage extracted |
 
 Against the schematic of the input stage (`signoff sim signoff/kunra.toml loop
