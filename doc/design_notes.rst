@@ -194,7 +194,13 @@ ff_cold), and 10.30 uA at VDD-0.05 V, ss_cold, where it had been 11.05 uA
 input stage extracted). The switch paths are judged from
 the point where the first change of the sequence (dvdd arriving) counts as
 settled: the modes decks now ramp avdd up from zero, and at VDD/2 both switches
-carry up to 11.5 uA while the amplifier starts, until 6 us at ss_cold.
+carry current while the amplifier starts. In the CI run of the second-order
+decks (``.ci/run``, input stage extracted) that start-up peak at VDD/2 is
+12.7 uA to 13.2 uA near 1.6 us, as dvdd rises, and stays above 11 uA until
+2.4 us (ff_cold) to 4.4 us (ss_cold); the deck at VDD/2, tt, read 13.1 uA
+there with backward Euler as well. At 0.05 V and VDD-0.05 V it stays below
+10.2 uA. No row judges this window, so dvdd arriving during the start-up is
+not a judged case.
 
 Floating switch gate from 001 to 010
 ------------------------------------
@@ -314,7 +320,8 @@ at 0.05 V, ff_cold, at 50.05 us ("trouble with node tm_rst_n").
 
 The modes and testpin decks now integrate with gear of the second order and
 keep the 20 ns step limit. All twelve modes decks and the four testpin decks
-ran through, each modes deck in about 4 CPU-minutes with 11,900 time points.
+ran through (``signoff sim`` at the four corners, input stage extracted), each
+modes deck in about 4 CPU-minutes with 11,900 time points.
 The worst switch peaks read 10.83 uA at 0.05 V and VDD/2 (ff_cold) and
 10.39 uA at VDD-0.05 V (ss_hot), against 10.83 uA and 10.38 uA with backward
 Euler, and the deck at VDD/2, tt, read 10.658 uA with either method. A longer
