@@ -351,11 +351,20 @@ powerup bench stopped it at ff_cold at 1.78 us, and it keeps 20 ns.
 With the second-order decks alone, ``signoff run signoff/kunra.toml`` took
 98 CPU-minutes (13.4 minutes on eight cores), of which 45 in the modes decks,
 14 in testmux, 8.5 in cmsweep, 5.5 in powerup and 4.5 in dcgain. The two
-later step limits take off about 4 more, and ``.ci/run`` on a clean clone
-with all of these changes took 83.8 CPU-minutes (11.7 minutes on eight
-cores), pytest and both sign-off configurations included. The stops above
-come from the same source as those of the previous section, and each longer
-step or shorter deck that would save more time waits for that to be found.
+later step limits take off about 4 more. ``.ci/run`` on a clean clone with
+all of these changes took 83.8 CPU-minutes (11.7 minutes on eight cores),
+pytest and both sign-off configurations included, and a second run on a
+clean clone that differed only in documents took 115.8 CPU-minutes (about
+17 minutes). Both decks and time points were the same (11,934 points in the
+modes deck at VDD/2, tt), and each run took longer, so the CPU time of the
+same work varies by about a third on this machine, and the 100 CPU-minute
+budget is not met with any margin. Two more trials failed: a 30 ns step
+limit on the modes decks stopped four of them (at 0.05 V, ff_cold; at
+VDD-0.05 V, tt, ss_cold and ff_cold), and gear of the second order with the
+40 ns limit on the testmux deck, which would have cut its time by about two
+thirds, stopped at ff_cold at 66.4 us. The stops above come from the same
+source as those of the previous section, and each longer step or shorter deck
+that would save more time waits for that to be found.
 
 Test mux in the amplifier benches
 ---------------------------------

@@ -244,5 +244,7 @@ The table lists those that the project has changed so far.
      - Modes and testpin decks on gear of the second order, longer step
        limits on the testmux and ramp benches, CPU time printed by
        ``.ci/run``.
-     - ``.ci/run`` on a clean clone: 83.8 CPU-minutes (Design notes,
-       section CPU time of the test-mode decks).
+     - ``.ci/run`` on a clean clone: 83.8 and 115.8 CPU-minutes in two runs
+       of the same work, so the budget is not met with margin; the finding
+       stays open in signoff/pending (Design notes, section CPU time of the
+       test-mode decks).
