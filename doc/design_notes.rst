@@ -355,10 +355,10 @@ later step limits take off about 4 more. ``.ci/run`` on a clean clone with
 all of these changes took 83.8 CPU-minutes (11.7 minutes on eight cores),
 pytest and both sign-off configurations included, and a second run on a
 clean clone that differed only in documents took 115.8 CPU-minutes (about
-17 minutes). Both decks and time points were the same (11,934 points in the
-modes deck at VDD/2, tt), and each run took longer, so the CPU time of the
-same work varies by about a third on this machine, and the 100 CPU-minute
-budget is not met with any margin. Two more trials failed: a 30 ns step
+17 minutes). The decks and their time points were the same (11,934 points
+in the modes deck at VDD/2, tt), and each simulation simply ran slower, so
+the CPU time of the same work varies by about a third on this machine, and
+the 100 CPU-minute budget is not met with any margin. Two more trials failed: a 30 ns step
 limit on the modes decks stopped four of them (at 0.05 V, ff_cold; at
 VDD-0.05 V, tt, ss_cold and ff_cold), and gear of the second order with the
 40 ns limit on the testmux deck, which would have cut its time by about two
