@@ -100,6 +100,17 @@ bandwidth over the output range is given in its own rows, from the CI run of
 ``signoff run signoff/kunra.toml`` with the input stage extracted, and a row
 of the project's own holds it to at least 8 MHz from 0.15 V to VDD-0.15 V.
 
+The output range of the pin table, 0.1 V to avdd-0.1 V, is the range over
+which an inverting stage of gain -1 keeps its small-signal gain within 1 % of
+its value at mid-supply, which is a loop gain of at least 40 dB. The swing
+bench builds that stage with 100 kOhm at the input and in the feedback about
+VDD/2, so the output drives 100 kOhm to VDD/2 and 2 pF, and it sweeps the
+input past both rails. The rows Output range, low end and high end give the
+ends that the gain reaches at each corner. In ``signoff sim
+signoff/kunra.toml swing`` at the four corners (input stage extracted) the
+narrowest range was 0.064 V to VDD-0.092 V, at ss_hot, so the pin table's
+range holds at every corner.
+
 In the middle of the common-mode range each pair device runs at a gm/Id near
 10 V^-1, an inversion coefficient near 6, which is moderate rather than the
 strong inversion that the specification describes. Between Ib and 4 Ib the

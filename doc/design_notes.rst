@@ -663,3 +663,41 @@ of the amplifier use it as before. kunra_testcore adds the shifters and the
 mux, and the top kunra and the test-mode benches use it. In normal mode the
 mux puts two transmission gates in the switch gate path, which carry no DC
 current. The datasheet lists this under Not simulated.
+
+Model phase margin and slew
+---------------------------
+
+With s1 and out as its only poles, the model's phase margin at tt was 90.3
+degrees at each of the three common-modes against 82.0, 81.2 and 83.2 degrees
+for the transistors, and its GBW was up to 3.2 % high (model bench, tt, input
+stage extracted). Scratch runs at tt on the same blocks, with the drains of
+kunra_input joined to kunra_summing through 0 V sources and with test
+currents driven into the summing stage's inputs, placed the missing phase in
+the first stage. Its transadmittance into s1 lagged by 9.9, 11.1 and 8.2
+degrees at 14 MHz at 0.05 V, VDD/2 and VDD-0.05 V. At 14 MHz the drain
+currents of the working pairs already lagged their input by 3 to 8 degrees,
+most for the N pair at VDD/2. The direct path through the cascode and fold
+nodes added 2 to 3 degrees, and the mirror path 6 to 9 degrees more on the
+half of the signal that it carries. The model now has a first-stage pole and
+the mirror's pole on half of its current (Behavioural model, section
+First-stage poles), and the model bench puts its phase margin within 1.6
+degrees of the transistors' at tt.
+
+The model's current limit was the mean of the two saturated s1 currents of a
+static sweep at ±1.2 V of input difference, 19.5 uA in the middle region at
+tt. On the follower it slewed at 16.1 V/us rising and 17.2 V/us falling
+(model_step record at tt), against 18.0 and 14.4 V/us for the transistors
+(step bench), so the asymmetry was reversed. A scratch transistor follower
+with the block terminal currents sensed showed why. On the rising edge the
+s1 current was about 35 uA for the first 40 ns, while the P pair still
+carried the four tails of the bottom region and the N tail node settled,
+then 15 to 17 uA in the middle region, where the P pair lost 2.5 to 4.6 uA of
+its tail to the P tail node rising with the output, and up to 35 uA again
+once the N pair took four tails past the upper transition. On the falling
+edge the current was 17.2 uA through most of the edge, the N pair giving 8 to
+10 uA through the mirror while its tail node fell with the output and the P
+pair 7.7 to 8.5 uA, after a burst of about 60 uA in the first 10 ns while the
+P tail node discharged. MO1 sank about 155 uA on the falling edge with s1
+within 0.1 V of rest, and MO2 carried 82 to 90 uA on the rising edge, so the
+output stage set neither rate. The model now takes one limit for each edge
+from the transistor step bench (Behavioural model, section Slew).

@@ -353,23 +353,27 @@ def density_at(freq, density, f0):
     return float(np.interp(math.log10(f0), np.log10(freq), density))
 
 
-def linear_range(x, y, ideal, tol, centre):
-    """Lowest and highest y over the run of samples about x = centre where |y - ideal| <= tol."""
-    x = _vector("x", x, min_size=2)
-    y = _vector("y", y, min_size=2)
-    ideal = _vector("ideal", ideal, min_size=2)
-    _same_length(x=x, y=y, ideal=ideal)
-    tol = _scalar("tol", tol)
+def gain_range(x, y, share, centre):
+    """Lowest and highest y over the run of samples about x = centre where dy/dx keeps share of its value there."""
+    x = _vector("x", x, min_size=3)
+    y = _vector("y", y, min_size=3)
+    _same_length(x=x, y=y)
+    share = _scalar("share", share)
     centre = _scalar("centre", centre)
-    if tol <= 0:
-        raise ValueError("tol must be positive")
+    if not 0 < share < 1:
+        raise ValueError("share must lie between 0 and 1")
     if np.any(np.diff(x) <= 0):
         raise ValueError("x must be strictly increasing")
+    if not x[0] <= centre <= x[-1]:
+        raise ValueError(f"centre {centre:g} outside [{x[0]:g}, {x[-1]:g}]")
 
-    good = np.abs(y - ideal) <= tol
+    slope = np.gradient(y, x)
     k = int(np.argmin(np.abs(x - centre)))
-    if not good[k]:
-        raise ValueError(f"error at x = {x[k]:g} is already outside the tolerance")
+    if slope[k] == 0:
+        raise ValueError(f"no gain at x = {x[k]:g}")
+
+    # a slope of the other sign counts as lost gain
+    good = slope / slope[k] >= share
     first = k
     while first > 0 and good[first - 1]:
         first -= 1

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model"
 SOURCE = DECKS / "kunra.va"
 LOOP_BENCH = ROOT / "benches" / "loop.sp"
+STEP_BENCH = ROOT / "benches" / "step.sp"
 KIT_OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 COMMON_MODES = ("low", "mid", "high")
 CARD = "kunra_corner"
@@ -24,6 +25,12 @@ CARD = "kunra_corner"
 # conductances are read at the lower ac point, capacitances at the upper
 LOW_FREQUENCY = 1e3
 HIGH_FREQUENCY = 1e6
+
+# poles are fitted to the phase over the band about the unity-gain frequencies (8 to 21 MHz)
+POLE_BAND = (1e6, 30e6)
+
+# a single pole that misses the phase by more than this is no model of it
+POLE_LIMIT_DEG = 1.0
 
 # ngspice reports most failures in its log and still exits 0
 FAILURE = re.compile(r"^\s*error\b|aborted|timestep too small", re.IGNORECASE)
@@ -335,16 +342,52 @@ def fit_transconductance(vcm, gm):
     return fitted, miss
 
 
-def saturated(vid, current):
-    """Mean magnitude of the first-stage current at the two ends of a large input sweep."""
-    if vid[0] >= 0 or vid[-1] <= 0:
-        raise ValueError("large-input sweep does not run from negative to positive")
-    if not (current[0] > 0 > current[-1]):
-        raise ValueError("s1 current does not fall from positive to negative across the input")
-    for end, inner in ((0, 1), (-1, -2)):
-        if abs(current[end] - current[inner]) > 0.01 * abs(current[end]):
-            raise ValueError("s1 current has not saturated at the end of the input sweep")
-    return (current[0] - current[-1]) / 2
+def fit_pole(freq, response, band=POLE_BAND):
+    """Frequency of the single pole whose phase best matches that of a response over a band."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response)
+    if not np.iscomplexobj(response):
+        raise ValueError("response must be complex")
+    if freq.ndim != 1 or freq.size != response.size or np.any(np.diff(freq) <= 0):
+        raise ValueError("response needs one value at each of increasing frequencies")
+    reference = response[0]
+    if not (reference.real > 0 and abs(reference.imag) < 0.01 * reference.real):
+        raise ValueError("response is not real and positive at its lowest frequency")
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(inside) < 5:
+        raise ValueError(f"fewer than five points from {band[0]:g} Hz to {band[1]:g} Hz")
+    phase = np.unwrap(np.angle(response))[inside]
+    freq = freq[inside]
+    if np.any(phase >= 0):
+        raise ValueError("response does not lag over the band")
+
+    # fit the pole on a log scale, starting from the phase at the middle of the band
+    middle = freq.size // 2
+    start = math.log10(freq[middle] / math.tan(-phase[middle]))
+    result = least_squares(lambda x: np.arctan(freq / 10 ** x[0]) + phase, [start])
+    if not result.success:
+        raise ValueError(f"pole fit failed: {result.message}")
+    pole = float(10 ** result.x[0])
+    miss = float(np.degrees(np.max(np.abs(result.fun))))
+    if miss > POLE_LIMIT_DEG:
+        raise ValueError(f"a single pole at {pole:g} Hz misses the phase by {miss:.2f} deg")
+    return pole
+
+
+def stage_poles(folder, point):
+    """Mirror pole, and the pole of the rest of the first stage, at one common-mode."""
+    freq, stage = require(read_wrdata(folder / f"stage_{point}.txt"), "frequency", "gstage")
+    mirror_freq, mirrored = require(read_wrdata(folder / f"mirror_{point}.txt"), "frequency", "imirror")
+    direct_freq, direct = require(read_wrdata(folder / f"direct_{point}.txt"), "frequency", "idirect")
+    if not (np.array_equal(freq, mirror_freq) and np.array_equal(freq, direct_freq)):
+        raise ValueError(f"first-stage responses at {point} are not on the same frequencies")
+
+    # the two paths enter s1 with opposite signs, so their ratio is -1 at low frequency
+    mirror = fit_pole(freq, -mirrored / direct)
+
+    # the mirror carries half of the signal, and one pole takes the rest of the lag
+    doublet = 0.5 + 0.5 / (1 + 1j * freq / mirror)
+    return fit_pole(freq, stage / doublet), mirror
 
 
 def input_stage(folder):
@@ -355,8 +398,7 @@ def input_stage(folder):
     for point in COMMON_MODES:
         vid, current = require(read_wrdata(folder / f"offset_{point}.txt"), "vid", "is1")
         stage[f"offset_{point}"] = -transition_point(vid, current, 0.0)
-        vid, current = require(read_wrdata(folder / f"slew_{point}.txt"), "vid", "is1")
-        stage[f"slew_{point}"] = saturated(vid, current)
+        stage[f"pole_{point}"], stage[f"mirror_{point}"] = stage_poles(folder, point)
         admittance = read_wrdata(folder / f"yinn_{point}.txt")
         stage[f"cin_{point}"] = positive("inn capacitance", capacitance(admittance, "yinn"))
 
@@ -376,23 +418,37 @@ def states(folder, names):
     return switch_state(np.concatenate(iswn), np.concatenate(iswp))
 
 
-INPUT_STATES = (["state_plus.txt", "state_minus.txt"]
-                + [f"state_{point}.txt" for point in COMMON_MODES]
-                + [f"slew_{point}.txt" for point in COMMON_MODES])
+INPUT_STATES = ["state_plus.txt", "state_minus.txt"] + [f"state_{point}.txt" for point in COMMON_MODES]
+
+
+# slew
+
+def step_slew(folder, supply):
+    """Slew rates of the follower's full-scale edges, as the step bench measures them."""
+    time, out = require(read_wrdata(folder / "step.txt"), "time", "v(out)")
+    return post.edge_slew(time, out, supply)
+
+
+def slew_limits(rates, feedback):
+    """First-stage current limits that slew the s1 to out capacitance at the given rates."""
+    return {f"slew_{name}": positive(f"{name} slew rate", rates[name]) * feedback
+            for name in ("rise", "fall")}
 
 
 # model card
 
 PARAMETERS = (
-    "gm_low", "gm_mid", "gm_high", "slew_low", "slew_mid", "slew_high",
-    "offset_low", "offset_mid", "offset_high", "cin_low", "cin_mid", "cin_high",
+    "gm_low", "gm_mid", "gm_high", "offset_low", "offset_mid", "offset_high",
+    "cin_low", "cin_mid", "cin_high", "pole_low", "pole_mid", "pole_high",
+    "mirror_low", "mirror_mid", "mirror_high", "slew_rise", "slew_fall",
     "center_low", "center_high", "width_low", "width_high", "bump_low", "bump_high",
     "r1", "c1", "cc", "rz", "cf", "gm2", "iq", "r2", "c2", "knee_low", "knee_high", "inversion",
 )
 
 
-def model_parameters(input_part, output_part, passive_part):
+def model_parameters(input_part, output_part, passive_part, slew_part):
     parameters = {name: input_part[name] for name in PARAMETERS if name in input_part}
+    parameters.update(slew_part)
     parameters.update({name: output_part[name]
                        for name in ("gm2", "iq", "r2", "c2", "knee_low", "knee_high", "inversion")})
     parameters.update(passive_part)
@@ -417,6 +473,7 @@ def model_card(parameters):
 
 UNITS = {
     "gm": ("us", 1e6), "bump": ("us", 1e6), "slew": ("ua", 1e6), "offset": ("mv", 1e3),
+    "pole": ("mhz", 1e-6), "mirror": ("mhz", 1e-6),
     "cin": ("ff", 1e15), "center": ("v", 1), "width": ("mv", 1e3), "r1": ("mohm", 1e-6),
     "c1": ("ff", 1e15), "cc": ("ff", 1e15), "rz": ("kohm", 1e-3), "cf": ("ff", 1e15),
     "gm2": ("us", 1e6), "iq": ("ua", 1e6), "r2": ("kohm", 1e-3), "c2": ("ff", 1e15),
@@ -435,14 +492,30 @@ def print_parameters(parameters):
         figure(f"{name}_{unit}" if unit else name, parameters[name] * scale)
 
 
-def gbw_errors(model, transistor):
-    """Signed error in % of the model's GBW against the transistors' at each point, and the worst size."""
+def relative_errors(model, transistor, name):
+    """Signed error in % of the model against the transistors at each point, and the worst size."""
     if set(model) != set(transistor) or not model:
-        raise ValueError("model and transistor GBW are not taken at the same points")
+        raise ValueError(f"model and transistor {name} are not taken at the same points")
     errors = {}
     for point, reference in transistor.items():
-        positive("transistor GBW", reference)
-        errors[point] = (positive("model GBW", model[point]) / reference - 1) * 100
+        positive(f"transistor {name}", reference)
+        errors[point] = (positive(f"model {name}", model[point]) / reference - 1) * 100
+    return errors, max(abs(error) for error in errors.values())
+
+
+def gbw_errors(model, transistor):
+    return relative_errors(model, transistor, "GBW")
+
+
+def margin_errors(model, transistor):
+    """Phase margin of the model less the transistors' in degrees at each point, and the worst size."""
+    if set(model) != set(transistor) or not model:
+        raise ValueError("model and transistor phase margins are not taken at the same points")
+    errors = {}
+    for point, reference in transistor.items():
+        if not (math.isfinite(model[point]) and math.isfinite(reference)):
+            raise ValueError(f"phase margin at {point} is not finite")
+        errors[point] = model[point] - reference
     return errors, max(abs(error) for error in errors.values())
 
 
@@ -497,8 +570,14 @@ class Corner:
         input_part = input_stage(folder)
         state = states(folder, INPUT_STATES)
 
-        parameters = model_parameters(input_part, output_part, passive_part)
-        return parameters, {"vs1": level, "fit_miss": input_part["fit_miss"], "state": state}
+        # the transistor follower's own step sets the two current limits
+        folder = self.run("step", STEP_BENCH, self.netlist)
+        rates = step_slew(folder, self.supply)
+        slew_part = slew_limits(rates, output_part["feedback"])
+
+        parameters = model_parameters(input_part, output_part, passive_part, slew_part)
+        return parameters, {"vs1": level, "fit_miss": input_part["fit_miss"], "state": state,
+                            "slew": rates}
 
     def model_run(self, name, template, parameters):
         osdi = self.osdi + [compile_model(self.folder / "openvaf")]
@@ -519,14 +598,28 @@ def compare():
 
     errors, worst_error = gbw_errors({p: model[p][0] for p in COMMON_MODES},
                                      {p: transistor[p][0] for p in COMMON_MODES})
+    margins, worst_margin = margin_errors({p: model[p][1] for p in COMMON_MODES},
+                                          {p: transistor[p][1] for p in COMMON_MODES})
     for point in COMMON_MODES:
         figure(f"gbw_model_{point}_mhz", model[point][0] / 1e6)
         figure(f"gbw_transistor_{point}_mhz", transistor[point][0] / 1e6)
         figure(f"pm_model_{point}_deg", model[point][1])
         figure(f"pm_transistor_{point}_deg", transistor[point][1])
         figure(f"gbw_error_{point}_pct", errors[point])
+        figure(f"pm_error_{point}_deg", margins[point])
+
+    folder = corner.model_run("model_step", DECKS / "step.sp", parameters)
+    model_slew = step_slew(folder, corner.supply)
+    slews, worst_slew = relative_errors(model_slew, extra["slew"], "slew rate")
+    for name in ("rise", "fall"):
+        figure(f"slew_model_{name}_v_us", model_slew[name] / 1e6)
+        figure(f"slew_transistor_{name}_v_us", extra["slew"][name] / 1e6)
+        figure(f"slew_error_{name}_pct", slews[name])
+
     figure("switch_state_ua", state * 1e6)
     figure("gbw_error_pct", worst_error)
+    figure("pm_error_deg", worst_margin)
+    figure("slew_error_pct", worst_slew)
 
 
 def step():

@@ -8,7 +8,7 @@ from kunra.measure import (
     dc_gain_db,
     density_at,
     first_crossing,
-    linear_range,
+    gain_range,
     loop_product_max,
     mean_over,
     pole_frequency,
@@ -290,17 +290,26 @@ SMALL_EDGE = (14e-6, 17e-6)
 STEP_MARGIN = 0.15
 
 
+def edge_slew(time, out, vdd):
+    """Slew rate in V/s of the full-scale rising and falling steps, between 20 % and 80 %."""
+    low = STEP_MARGIN
+    high = vdd - STEP_MARGIN
+    rates = {}
+    for name, (start, stop) in STEP_EDGES.items():
+        begin, end = (low, high) if name == "rise" else (high, low)
+        rates[name] = slew_rate(time, out, start, stop, begin, end)
+    return rates
+
+
 def step():
     time, source, out = require(read_wrdata(run_file("step.txt")), "time", "v(src)", "v(out)")
-    low = STEP_MARGIN
-    high = supply() - STEP_MARGIN
+    rates = edge_slew(time, out, supply())
 
     # settle to half an lsb of 12 bits about the output's own final value,
     # because the offset alone is larger than that band
     band = supply() / 2 ** 13
     for name, (start, stop) in STEP_EDGES.items():
-        begin, end = (low, high) if name == "rise" else (high, low)
-        figure(f"slew_{name}_v_us", slew_rate(time, out, start, stop, begin, end) / 1e6)
+        figure(f"slew_{name}_v_us", rates[name] / 1e6)
         window = (time >= start) & (time <= stop)
         final = value_at(time, out, stop)
         settle = settle_time(time[window], out[window], final, band, start)
@@ -347,12 +356,14 @@ def psrr():
         rejection_db(name)
 
 
-SWING_TOLERANCE = 10e-3
+# gain of the inverting stage kept within 1 % of its mid-supply value, which is
+# a loop gain of at least 40 dB with the feedback factor of one half
+SWING_GAIN_SHARE = 0.99
 
 
 def swing():
     source, out = require(read_wrdata(run_file("swing.txt")), "v(src)", "v(out)")
-    low, high = linear_range(source, out, supply() - source, SWING_TOLERANCE, supply() / 2)
+    low, high = gain_range(source, out, SWING_GAIN_SHARE, supply() / 2)
     figure("swing_low_v", low)
     figure("swing_high_v", high)
 

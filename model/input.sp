@@ -11,7 +11,7 @@ Iref avdd ibias 10u
 * Vdiff moves inp up and inn down by the same amount, so the common-mode stays put
 Vcm cm 0 {vcm}
 Rsrc cm cmp 1k
-Vdiff inp cmp dc 0
+Vdiff inp cmp dc 0 ac 0
 Emirror mirror cm cmp inp 1
 Vinn inn mirror dc 0 ac 0
 xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc kunra_bias
@@ -19,6 +19,12 @@ xinput avdd 0 inp inn ibias pbias ntail ptail vswn vswp dn1 dn2 dp1 dp2
 + sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd kunra_input
 xsumming avdd 0 ibias ncas dn1 dn2 dp1 dp2 s1 kunra_summing
 Vs1 s1 0 {vs1} ac 0
+
+* test currents into the summing stage at its input terminals
+In1 0 dn1 dc 0 ac 0
+In2 0 dn2 dc 0 ac 0
+Ip1 0 dp1 dc 0 ac 0
+Ip2 0 dp2 dc 0 ac 0
 
 * switch paths sensed, copies off
 Vswn avdd sense_swn 0
@@ -79,19 +85,38 @@ foreach point low mid high
   setplot const
   alter Vinn ac = 0
 
-  * s1 current against the input difference, near zero and out to saturation
-  * the inputs reach 0.6 V past the rails, which turns the far device of each pair further off
+  * transadmittance of the whole first stage into s1
+  alter Vdiff ac = 0.5
+  ac dec 20 100k 100meg
+  let gstage = -i(Vs1) / (v(inp) - v(inn))
+  wrdata stage_{$point}.txt gstage
+  setplot const
+  alter Vdiff ac = 0
+
+  * s1 current from the left inputs of the summing stage, which pass its mirror,
+  * and from the right inputs, which do not
+  alter In1 ac = 1
+  alter Ip1 ac = 1
+  ac dec 20 100k 100meg
+  let imirror = -i(Vs1)
+  wrdata mirror_{$point}.txt imirror
+  setplot const
+  alter In1 ac = 0
+  alter Ip1 ac = 0
+  alter In2 ac = 1
+  alter Ip2 ac = 1
+  ac dec 20 100k 100meg
+  let idirect = -i(Vs1)
+  wrdata direct_{$point}.txt idirect
+  setplot const
+  alter In2 ac = 0
+  alter Ip2 ac = 0
+
+  * s1 current against the input difference near zero
   dc Vdiff -10m 10m 0.1m
   let vid = v(inp) - v(inn)
   let is1 = i(Vs1)
   wrdata offset_{$point}.txt vid is1
-  setplot const
-  dc Vdiff -0.6 0.6 50m
-  let vid = v(inp) - v(inn)
-  let is1 = i(Vs1)
-  let iswn = i(Vswn)
-  let iswp = i(Vswp)
-  wrdata slew_{$point}.txt vid is1 iswn iswp
   setplot const
   let k = k + 1
 end

@@ -414,32 +414,37 @@ def test_density_at_bad_input(freq, density, f0):
         m.density_at(freq, density, f0)
 
 
-def test_linear_range_clipped_inverter():
+def test_gain_range_clipped_inverter():
     x = np.linspace(0, 3.3, 331)
-    ideal = 3.3 - x
-    y = np.clip(ideal, 0.08, 3.2)
-    low, high = m.linear_range(x, y, ideal, 0.01, 1.65)
+    y = np.clip(3.3 - x, 0.08, 3.2)
+    low, high = m.gain_range(x, y, 0.99, 1.65)
     assert low == pytest.approx(0.09, abs=0.011)
     assert high == pytest.approx(3.2, abs=0.011)
 
 
-def test_linear_range_stops_at_first_fault_either_side():
-    x = np.arange(10.0)
-    ideal = x.copy()
-    y = x.copy()
-    y[2] += 1
-    y[8] -= 1
-    assert m.linear_range(x, y, ideal, 0.1, 5) == (3.0, 7.0)
-    assert m.linear_range(x[::-1] * -1, y[::-1], ideal[::-1], 0.1, -5) == (3.0, 7.0)
+def test_gain_range_stops_at_first_loss_either_side():
+    x = np.arange(11.0)
+    y = np.array([0, 1, 2, 2.5, 3.5, 4.5, 5.5, 6.5, 7, 8, 9])
+    assert m.gain_range(x, y, 0.9, 5) == (3.5, 5.5)
+    assert m.gain_range(x, -y, 0.9, 5) == (-5.5, -3.5)
 
 
-@pytest.mark.parametrize("x, y, ideal, tol, centre", [
-    ([0, 1, 2], [0, 5, 2], [0, 1, 2], 0.1, 1),
-    ([0, 1, 2], [0, 1, 2], [0, 1, 2], 0, 1),
-    ([2, 1, 0], [0, 1, 2], [0, 1, 2], 0.1, 1),
-    ([0, 1], [0, 1, 2], [0, 1, 2], 0.1, 1),
-    ([0, 1, 2], [0, float("nan"), 2], [0, 1, 2], 0.1, 1),
+def test_gain_range_sign_reversal():
+    # a slope of the other sign is lost gain, however steep
+    x = np.arange(7.0)
+    y = np.array([0, 1, 2, 3, 2, 5, 6])
+    assert m.gain_range(x, y, 0.5, 1) == (0.0, 2.0)
+
+
+@pytest.mark.parametrize("x, y, share, centre", [
+    ([0, 1, 2], [1, 1, 1], 0.9, 1),
+    ([0, 1, 2], [0, 1, 2], 0, 1),
+    ([0, 1, 2], [0, 1, 2], 1, 1),
+    ([2, 1, 0], [0, 1, 2], 0.9, 1),
+    ([0, 1, 2], [0, 1, 2], 0.9, 3),
+    ([0, 1], [0, 1], 0.9, 0.5),
+    ([0, 1, 2], [0, float("nan"), 2], 0.9, 1),
 ])
-def test_linear_range_bad_input(x, y, ideal, tol, centre):
+def test_gain_range_bad_input(x, y, share, centre):
     with pytest.raises(ValueError):
-        m.linear_range(x, y, ideal, tol, centre)
+        m.gain_range(x, y, share, centre)

@@ -462,11 +462,20 @@ def make_psrr(d):
     return expected
 
 
-def make_swing(d, vdd=3.3):
+def make_swing(d, vdd=3.3, low=0.1, high=3.18, knee=0.1):
+    """Gain of -1 from low to high, then a tanh approach to each rail over knee."""
     source = np.round(np.arange(-0.5, vdd + 0.5 + 1e-9, 5e-3), 10)
-    out = np.clip(vdd - source, 0.05, vdd - 0.1)
+    ideal = vdd - source
+    out = np.clip(ideal, low, high)
+    below = ideal < low
+    above = ideal > high
+    out[below] = low - knee * np.tanh((low - ideal[below]) / knee)
+    out[above] = high + knee * np.tanh((ideal[above] - high) / knee)
     write(d, "swing.txt", ("v-sweep", source), ("v(src)", source), ("v(out)", out))
-    return {"swing_low_v": 0.05, "swing_high_v": vdd - 0.1}
+
+    # the slope of the tanh falls to the kept share of its gain at this distance past the corner
+    reach = knee * math.sqrt(1 - post.SWING_GAIN_SHARE)
+    return {"swing_low_v": low - reach, "swing_high_v": high + reach}
 
 
 def make_modes(d, vcm=1.65, peak=10.5e-6):
@@ -806,6 +815,23 @@ def test_step(run_dir, capsys):
     assert envelope - 2 * math.pi / 1e8 * 1e9 <= got["settle_small_ns"] <= envelope
 
 
+def test_edge_slew(run_dir):
+    expected = make_step(run_dir)
+    data = read_wrdata(run_dir / "step.txt")
+    rates = post.edge_slew(data["time"], data["v(out)"], 3.3)
+    assert list(rates) == ["rise", "fall"]
+    assert rates["rise"] / 1e6 == pytest.approx(expected["slew_rise_v_us"], rel=1e-2)
+    assert rates["fall"] / 1e6 == pytest.approx(expected["slew_fall_v_us"], rel=1e-2)
+
+
+def test_edge_slew_stalled(run_dir):
+    # an output that stops at mid-supply never reaches the 80 % point
+    make_step(run_dir)
+    data = read_wrdata(run_dir / "step.txt")
+    with pytest.raises(ValueError, match="no rising crossing"):
+        post.edge_slew(data["time"], np.minimum(data["v(out)"], 1.65), 3.3)
+
+
 def test_step_small_edge_down(run_dir):
     make_step(run_dir)
     path = run_dir / "step.txt"
@@ -829,10 +855,30 @@ def test_psrr(run_dir, capsys):
     check(figures(capsys), expected, rel=1e-3)
 
 
-def test_swing(run_dir, capsys):
-    expected = make_swing(run_dir)
+# the slope is a central difference over 5 mV input steps, so the ends are found
+# within a step and a half
+SWING = {"abs": 7.5e-3}
+
+
+@pytest.mark.parametrize("low, high", [(0.1, 3.18), (0.3, 2.9)])
+def test_swing(run_dir, capsys, low, high):
+    expected = make_swing(run_dir, low=low, high=high)
     post.swing()
-    check(figures(capsys), expected)
+    check(figures(capsys), expected, loose={name: SWING for name in expected})
+
+
+def test_swing_kink(run_dir, capsys):
+    # a flat step in the transfer ends the range although the gain returns beyond it
+    make_swing(run_dir)
+    data = read_wrdata(run_dir / "swing.txt")
+    source, out = data["v(src)"], data["v(out)"].copy()
+    flat = (source > 2.5) & (source < 2.52)
+    out[flat] = out[np.flatnonzero(flat)[0]]
+    out[source >= 2.52] += 0.02
+    write(run_dir, "swing.txt", ("v-sweep", source), ("v(src)", source), ("v(out)", out))
+    post.swing()
+    got = figures(capsys)
+    assert got["swing_low_v"] == pytest.approx(3.3 - 2.5, **SWING)
 
 
 def test_swing_dead_output(run_dir):
@@ -952,6 +998,7 @@ BROKEN = [
     ("noise", "noise_mid.txt", "inoise_spectrum"),
     ("psrr", "cmrr.txt", "h"),
     ("swing", "swing.txt", "v(src)"),
+    ("swing", "swing.txt", "v(out)"),
     ("modes_mid", "modes.txt", "iatest"),
     ("testpin", "testpin.txt", "ipin"),
 ]

@@ -171,9 +171,9 @@ are listed in requirements.txt.
 | `make layout-png` | also writes doc/kunra_input_layout.png |
 | `make sim` | the benches of the datasheet curves at tt, then writes the PNGs in doc/ |
 | `make test` | pytest, then the layout and `signoff run` on each configuration in signoff/, then prints signoff/pending |
-| `make datasheet` | the datasheet benches at four corners, then doc/datasheet_tables.rst from them and the last signoff run |
+| `make datasheet` | the datasheet benches at four corners, then doc/datasheet_tables.rst and doc/model_tables.rst from them and the last signoff run |
 | `make crossings` | the short benches at the crossings of the ranges (doc/crossings.rst), outside CI |
-| `make model-records` | the follower's 12-bit settling and large-signal step from the model at four corners (doc/model.rst), outside CI |
+| `make model-records` | the follower's 12-bit settling and small-step settling from the model at four corners (doc/model.rst), outside CI |
 | `make offset-split` | offset sigma of each device group alone, 200 samples at ss_cold, into records/offset_split.txt, outside CI |
 | `make modes-matrix` | every code-to-code change of the test mode at transistor level at four corners (doc/test_mode.rst), outside CI |
 
@@ -232,8 +232,8 @@ extracted from its layout.
 | step | slew and 12-bit settling of the follower on full-scale steps, settling and overshoot of a 0.1 V step (datasheet only) |
 | noise | input-referred noise density from .noise at three common-modes (datasheet only) |
 | psrr | supply rejection from avdd and avss and common-mode rejection against frequency (datasheet only) |
-| swing | output range of an inverting stage of gain one before its error reaches 10 mV (datasheet only) |
-| model | Verilog-A model against the transistor loop bench at three common-modes, parameters from the blocks (command bench, kunra/model.py) |
+| swing | output range over which an inverting stage of gain -1 keeps its small-signal gain within 1 % of its mid-supply value (datasheet only) |
+| model | Verilog-A model against the transistor loop bench at three common-modes (GBW and phase margin) and against the step bench (slew of both full-scale edges), parameters from the blocks and the step bench (command bench, kunra/model.py) |
 | logic | failures of the register's self-checking bench and unknown outputs after reset, Icarus (command bench, rtl/logic.py) |
 | flow | routing violations and worst setup and hold slack of the register through the stock OpenROAD flow (command bench, flow/flow.py) |
 | testreg | the register at transistor level loading 001 and 100, with dvdd absent |
