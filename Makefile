@@ -4,9 +4,13 @@ CORNERS_CROSSED := ss_cold_passives_fast,ss_hot_res_low,ff_hot_low_supply,ff_col
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all layout layout-png rtl logic flow model model-records modes-matrix offset-split datasheet sim crossings test pytest signoff pending clean
+.PHONY: all setup layout layout-png rtl logic flow model model-records modes-matrix offset-split datasheet sim crossings test pytest signoff pending clean
 
 all: test
+
+# the distribution's tools and the Python packages of requirements.txt
+setup:
+	PYTHON=$(PYTHON) bash scripts/setup.sh
 
 layout:
 	$(PYTHON) layout/kunra_input.py
@@ -46,7 +50,8 @@ datasheet: layout rtl
 	signoff sim signoff/kunra.toml step noise psrr swing --corner tt,ss_hot,ss_cold,ff_cold --out build/datasheet
 	$(PYTHON) scripts/datasheet.py
 
-sim: layout rtl
+sim: setup
+	$(MAKE) layout rtl
 	signoff sim signoff/kunra.toml ramp --corner tt
 	signoff sim signoff/kunra.toml cmsweep --corner tt
 	signoff sim signoff/kunra.toml loop --corner tt
@@ -61,7 +66,8 @@ crossings: layout
 	signoff sim crossings/kunra_input_cross.toml inputgm \
 		--corner $(CORNERS_CROSSED) --samples 0 --out build/crossings_input
 
-test: pytest signoff pending
+test: setup
+	$(MAKE) pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,8 @@ Iref avdd ibias 10u
 Vcm cm 0 {vdd/2}
 Vdiff cm inp dc 0
 Rinn cm inn 1k
-xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc kunra_bias
+xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc pidle nstarve pstarve
++ kunra_bias
 xinput avdd 0 inp inn ibias pbias ntail ptail vswn vswp pn1 pn2 pp1 pp2
 + sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd kunra_input
 xsumming avdd 0 ibias ncas dn1 dn2 dp1 dp2 s1 kunra_summing

@@ -8,7 +8,10 @@ Iref avdd ibias 10u
 * switch paths sensed, copies off
 Vswn avdd sense_swn 0
 Vswp sense_swp 0 0
-xdut avdd 0 ibias inp inn out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc kunra_core
+* normal mode as shipped: dvdd present, the register's reset levels on the mode lines
+Vdvdd dvdd 0 1.2
+xdut avdd 0 ibias inp inn out sense_swn sense_swp 0 avdd 0 avdd 0 avdd
++ 0 dvdd 0 dvdd 0 dvdd 0 dvdd kunra_testcore
 
 * loop broken at inn, closed at dc with the output at mid-supply
 Vcm cm 0 {vdd-0.05}

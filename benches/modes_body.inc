@@ -11,21 +11,19 @@
 * out); a 50 ns or 100 ns step limit stopped the decks at ff_cold
 .options gmin=1e-11 maxord=1
 
-* supplies and reference ramp up from zero in the first microsecond, as on the
-* tester, so the deck starts from a trivial operating point: from the
-* operating point at full supply Newton, gmin and source stepping and the
-* transient fallback all failed at ff_cold and at VDD-0.05 V, tt
+* avdd ramps up over the first microsecond and the reference over the second,
+* as a reference made on the board from avdd would, so the deck starts from a
+* trivial operating point and ibias never has to take a current while the
+* bias cannot sink it
 Vdd avdd 0 PWL(0 0 1u {vdd})
-Iref avdd ibias PWL(0 0 1u 10u)
+Iref avdd ibias PWL(0 0 1u 0 2u 10u)
 * the reference source on the bench cannot drive ibias above avdd, and the
-* diode stands for that compliance; reverse biased by about 2 V it carries
-* about 1e-14 A. The decks stopped with "timestep too small" at ibias, and
-* with the clamp but without the settings above three of them stopped at the
-* clamp instead: Newton iterations were driving ibias above the supply (Design
-* notes, section Simulator tolerances of the test-mode decks)
+* diode stands for that compliance; its current is read through Vclamp and
+* must stay at leakage level
 Cibias ibias 0 1p
 Ribias avdd ibias 100Meg
-Dclamp ibias avdd dclamp
+Vclamp ibias clamp 0
+Dclamp clamp avdd dclamp
 .model dclamp d
 
 * tester, 10 MHz, through its output resistance into the pad capacitance
@@ -61,7 +59,7 @@ xdut avdd 0 ibias inp out out sense_swn sense_swp sense_mn sense_mp sense_tn sen
 set wr_vecnames
 set wr_singlescale
 save src out dvdd Vdd#branch Vatest#branch Vswn#branch Vswp#branch Vmn#branch Vmp#branch
-+ Vtn#branch Vtp#branch n_only p_only p_copy n_copy
++ Vtn#branch Vtp#branch Vclamp#branch n_only p_only p_copy n_copy
 tran 10n $&stop_time 0 20n
 let idd = -i(Vdd)
 
@@ -71,5 +69,7 @@ let iswn = i(Vswn)
 let iswp = i(Vswp)
 let inpair = 10 * i(Vtn) + i(Vmn) - iswn
 let ippair = 10 * i(Vtp) + i(Vmp) - iswp
-wrdata modes.txt idd iatest iswn iswp inpair ippair v(src) v(out) v(dvdd)
+let iclamp = i(Vclamp)
+wrdata modes.txt idd iatest iswn iswp inpair ippair iclamp v(src) v(out) v(dvdd)
++ v(n_only) v(p_only) v(p_copy) v(n_copy)
 .endc

@@ -12,7 +12,8 @@ Vcm cm 0 {vdd/2}
 Vdiff cm cmp dc 0
 Rinp cmp inp2 1k
 Rinn cm inn2 1k
-xbias avdd 0 ibias2 ncas2 ntail2 pbias2 ptail2 pload2 vswn2 vswp2 ncc2 pcc2 kunra_bias
+xbias avdd 0 ibias2 ncas2 ntail2 pbias2 ptail2 pload2 vswn2 vswp2 ncc2 pcc2 pidle2 nstarve2 pstarve2
++ kunra_bias
 xinput avdd 0 inp2 inn2 ibias2 pbias2 ntail2 ptail2 vswn2 vswp2 dn1 dn2 dp1 dp2
 + sense_swn2 sense_swp2 0 avdd 0 avdd 0 avdd 0 avdd kunra_input
 xsumming avdd 0 ibias2 ncas2 dn1 dn2 dp1 dp2 s1 kunra_summing

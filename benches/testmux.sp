@@ -15,16 +15,15 @@
 * avdd ramps with dvdd absent, dvdd follows at 14 us and drops at 72 us
 Vdd avdd 0 PWL(0 0 10u {vdd})
 Vdvdd dvdd 0 PWL(0 0 14u 0 15u {dvdd} 72u {dvdd} 73u 0)
-Iref avdd ibias PWL(0 0 10u 10u)
+* the reference follows once avdd is up, as one made from avdd on the board would
+Iref avdd ibias PWL(0 0 10u 0 11u 10u)
 * the reference source on the bench cannot drive ibias above avdd, and the
-* diode stands for that compliance; reverse biased by about 2 V it carries
-* about 1e-14 A. The decks stopped with "timestep too small" at ibias, and
-* with the clamp but without the settings above three of them stopped at the
-* clamp instead: Newton iterations were driving ibias above the supply (Design
-* notes, section Simulator tolerances of the test-mode decks)
+* diode stands for that compliance; its current is read through Vclamp and
+* must stay at leakage level
 Cibias ibias 0 1p
 Ribias avdd ibias 100Meg
-Dclamp ibias avdd dclamp
+Vclamp ibias clamp 0
+Dclamp clamp avdd dclamp
 .model dclamp d
 Vshift avdd avdd_shift 0
 Vmux avdd avdd_mux 0
@@ -53,15 +52,16 @@ Xbnc nc_in nc_reg dvdd 0 sg13g2_buf_1
 Xinc nc_in_b nc_reg dvdd 0 sg13g2_inv_1
 
 * shifters and mux
-xshift_n avdd_shift 0 pbias n_in n_in_b n_only n_only_b kunra_levelshift
-xshift_p avdd_shift 0 pbias p_in p_in_b p_only p_only_b kunra_levelshift
-xshift_pc avdd_shift 0 pbias pc_in pc_in_b p_copy p_copy_b kunra_levelshift
-xshift_nc avdd_shift 0 pbias nc_in nc_in_b n_copy n_copy_b kunra_levelshift
+xshift_n avdd_shift 0 pidle n_in n_in_b n_only n_only_b kunra_levelshift
+xshift_p avdd_shift 0 pidle p_in p_in_b p_only p_only_b kunra_levelshift
+xshift_pc avdd_shift 0 pidle pc_in pc_in_b p_copy p_copy_b kunra_levelshift
+xshift_nc avdd_shift 0 pidle nc_in nc_in_b n_copy n_copy_b kunra_levelshift
 xmux avdd_mux 0 n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b
-+ vswn vswp gswn gswp ncc pcc gcn gcp ntail ptail kunra_testmux
++ vswn vswp gswn gswp ncc pcc gcn gcp nstarve pstarve kunra_testmux
 
 * core wired as in kunra_testcore, switch and copy cascode gates from the mux
-xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc kunra_bias
+xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc pidle nstarve pstarve
++ kunra_bias
 xinput avdd 0 inp out ibias pbias ntail ptail gswn gswp dn1 dn2 dp1 dp2
 + avdd 0 0 avdd 0 avdd gcn gcp atest atest kunra_input
 xsumming avdd 0 ibias ncas dn1 dn2 dp1 dp2 s1 kunra_summing
@@ -78,7 +78,7 @@ save avdd vswn vswp gswn gswp ncc pcc gcn gcp
 + n_in p_in pc_in nc_in n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b
 + xmux.tgw_n xmux.tgw_p xmux.tgv_n xmux.tgv_p xmux.hold_n xmux.force_n xmux.hold_p_b xmux.force_p_b
 + xmux.pull_p_b xmux.copy_p_p xmux.copy_p_n xmux.pull_n xmux.copy_n_p xmux.copy_n_n
-+ Vshift#branch Vmux#branch Vatest#branch
++ Vshift#branch Vmux#branch Vatest#branch Vclamp#branch
 tran 0.5n 80u 0 40n
 
 * thresholds and currents, the test pin counted out of the pin
@@ -269,5 +269,10 @@ let atest_off[3] = 0
 let atest_off[4] = 0
 let atest_off_na = 1e9 * vecmax(atest_off)
 print atest_p_ua atest_n_ua atest_off_na
+
+* reference clamp over the whole run
+let iclamp = abs(i(Vclamp))
+let clamp_max_na = 1e9 * vecmax(iclamp)
+print clamp_max_na
 .endc
 .end

@@ -6,20 +6,17 @@
 * gmin, integration, step limit and reference source as in the modes decks
 .options gmin=1e-11
 
-* supplies and reference ramp up from zero in the first microsecond, as in the
-* modes decks, so the deck starts from a trivial operating point (at full
-* supply the operating point failed at ff_cold)
+* avdd ramps up over the first microsecond and the reference over the second,
+* as in the modes decks
 Vdd avdd 0 PWL(0 0 1u {vdd})
-Iref avdd ibias PWL(0 0 1u 10u)
+Iref avdd ibias PWL(0 0 1u 0 2u 10u)
 * the reference source on the bench cannot drive ibias above avdd, and the
-* diode stands for that compliance; reverse biased by about 2 V it carries
-* about 1e-14 A. The decks stopped with "timestep too small" at ibias, and
-* with the clamp but without the settings above three of them stopped at the
-* clamp instead: Newton iterations were driving ibias above the supply (Design
-* notes, section Simulator tolerances of the test-mode decks)
+* diode stands for that compliance; its current is read through Vclamp and
+* must stay at leakage level
 Cibias ibias 0 1p
 Ribias avdd ibias 100Meg
-Dclamp ibias avdd dclamp
+Vclamp ibias clamp 0
+Dclamp clamp avdd dclamp
 .model dclamp d
 
 * tester, 10 MHz, through its output resistance into the pad capacitance
@@ -56,7 +53,7 @@ Vpin atest 0 PWL(0 0 1u 1.5 15u 1.5 15.1u 0.5 18u 0.5 18.1u 1.0 21u 1.0 21.1u 1.
 .control
 set wr_vecnames
 set wr_singlescale
-save Vpin#branch Vtn#branch Vtp#branch Vswn#branch Vswp#branch atest
+save Vpin#branch Vtn#branch Vtp#branch Vswn#branch Vswp#branch Vclamp#branch atest
 tran 10n $&stop_time 0 20n
 
 * pin current counted out of the pin
@@ -65,6 +62,7 @@ let itn = i(Vtn)
 let itp = i(Vtp)
 let iswn = i(Vswn)
 let iswp = i(Vswp)
-wrdata testpin.txt ipin itn itp iswn iswp v(atest)
+let iclamp = i(Vclamp)
+wrdata testpin.txt ipin itn itp iswn iswp iclamp v(atest)
 .endc
 .end

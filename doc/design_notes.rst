@@ -649,20 +649,80 @@ times, and most of the rise is the modes decks on backward Euler; the 200
 offset samples, the stage bench's two added loop points and the five-level
 follower bench add about 7 CPU-minutes between them.
 
-Test mux in the amplifier benches
----------------------------------
+Operating point of the shipped netlist
+--------------------------------------
 
-With the shifters and the mux inside kunra_core, so that every bench of the
-amplifier ran through them, the first sign-off run of the test mode lost
-operating points that had converged before: 18 of the 40 offset samples and
-2 of the 40 tracking samples at ss_cold, the dc gain bench at ff_cold, and the
-common-mode sweep at ff_cold ran out of time. The shifters are latches, and
-Newton had one more bistable element to settle. kunra_core is back to the
-analog blocks alone, with the switch gates on vswn and vswp, and the benches
-of the amplifier use it as before. kunra_testcore adds the shifters and the
-mux, and the top kunra and the test-mode benches use it. In normal mode the
-mux puts two transmission gates in the switch gate path, which carry no DC
-current. The datasheet lists this under Not simulated.
+With every bench of the amplifier on kunra_testcore in normal mode (dvdd at
+1.2 V and the mode lines at the register's reset levels), the switch gates
+reach vswn and vswp through the two transmission gates and the 300 kOhm of
+the mux, and the shifters and the mux are in every run. The first runs of
+this kind lost operating points that had converged on the analog
+blocks alone: the copy bench at tt, the dc gain bench and the common-mode
+sweep at ff_cold, and 5 to 7 of the 40 tracking samples at ss_cold, with
+dynamic and true gmin stepping, source stepping and ngspice's transient
+fallback all failing, the last with "timestep too small" at ibias. Scratch
+copies of the failing decks (``ngspice -b`` in scratch folders, tt copy
+bench, ff_cold dc gain bench at 0.1 V, tracking sample 4 at ss_cold) found
+three separate causes.
+
+Floating stack nodes. The mux and the shifters alone, with their reference
+lines from ideal sources, failed dynamic gmin stepping at ff_cold and
+converged at 27 C. In normal mode ten nodes inside the series stacks of the
+NAND and NOR gates sit between two devices that are both off, and at -20 C
+nothing but their leakage, about 1e-15 A, and the 1 TOhm of rshunt holds
+them. With 10 GOhm from each of those nodes to avss the same deck converged
+at once. Each stack node now has a small restorer to the far rail, gated by
+the input of the device below it, so it is off whenever that device conducts
+and draws no current in any state. With the restorers the mux and shifters
+alone converge by dynamic gmin at ff_cold.
+
+Logic on the bias lines. The shifters' rest pull-ups hung on pbias, and the
+mux's starved forces on ntail and ptail, the tail lines of the input stage.
+With the shifters fed from a copy of pbias through an ideal buffer, the dc
+gain bench at ff_cold and 0.1 V converged by dynamic gmin, and with every
+other line of the mux buffered instead it did not. kunra_bias now has three
+branches of one unit each for the logic (pidle, nstarve and pstarve), each
+diode at the current density of the line it replaces, so the pull-ups and
+forces keep their currents. The tail reservoirs of the mux, which were there
+to keep the forces' charge off ntail and ptail, went with them. The branches
+add about 3 uA of supply current.
+
+Switch gate path. The tracking sample still failed. It converged with the
+transmission gates of the switch gate path replaced by a short, or with the
+300 kOhm replaced by an ideal resistor, but not with the gates in place and
+the resistor shorted, nor with every line of the mux buffered, nor with the
+switch gate nodes or the gate controls given a nodeset, nor with ``itl1=400``
+and 40 gmin and source steps. No one element decided it. As in the earlier
+analysis of the switch loop (section Operating point convergence) the
+regenerative switch loop is what Newton finds hard. During gmin stepping the
+switch gate now hangs on its reference through the gates and 300 kOhm, so the
+large early gmin pulls it far from vswn, where kunra_core held it on vswn, and
+any change of that path moves which draws fail.
+
+ngspice's transient fallback starts every source at its full value from a
+zero state and stopped at "timestep too small" at ibias. With
+``optran 1 1 1 10n 20u 10u``, which ramps the supplies over 10 us, it finished
+on some points that had failed, but stopped on others, also with backward
+Euler, with a clamp diode on the reference, and with a reference whose
+current falls smoothly to zero as ibias nears avdd. Worse, where it finished
+it could land in a dead state: the loop bench at ss_cold and the stage bench
+at tt read a loop gain of 0.09 at 1 kHz, and the copy bench at ss_cold a tail
+unit at zero, which is the zero-current state of the bias (section Zero-current
+state of the bias) reached by a power-up of every source at once. A check
+(``signoff sim`` of loop, latch, step, copy, shifted, stage, follower and
+method at the four corners, with ``optran``) lost or spoiled points in six of
+those eight benches.
+
+The benches of the amplifier therefore stay on kunra_core, the analog blocks
+with the switch gates on vswn and vswp, with the logic bias branches and the
+restorers in place. The latch bench (release from a forced latched start) and
+the shifted bench (references moved inward) run on the shipped path: the
+latch bench converged at all four corners without the fallback, as did the
+shifted bench. The rest of the shipped path stays open in signoff/pending.
+
+A pin keeper on ibias (three long diode-connected NMOS to avss, about 50 pA at
+1 V) let the tt copy bench converge in one scratch run but left the others as
+they were, and it was taken out again.
 
 Model phase margin and slew
 ---------------------------

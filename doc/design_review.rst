@@ -290,6 +290,73 @@ The table lists those that the project has changed so far.
      - The reason gives the single-switch bound, the measured exponent and the
        best figure.
      - signoff/pending, row gbw_flatness_stretch.
+   * - F6
+     - The amplifier rows ran on kunra_core, without the mux that ships
+       between vswn, vswp and the switch gates; on kunra_testcore the loop
+       bench found no operating point at ff_cold, VDD-0.05 V.
+     - breaks a function
+     - Restorers on every stack node of the mux and the shifters, and three
+       bias lines of the logic apart from pbias, ntail and ptail (Design
+       notes, section Operating point of the shipped netlist). The latch and
+       shifted benches run on kunra_testcore in normal mode.
+     - Open: loop, follower, step, copy, stage and method lost or spoiled
+       points on kunra_testcore at one or more corners (``signoff sim`` at
+       the four corners), so they and the dc sweeps stay on kunra_core;
+       signoff/pending, row shipped_path.
+   * - F7
+     - The test-mode rows held only with backward Euler and a clamp on the
+       bench's reference; the clamp's current was never shown.
+     - misleads a reader
+     - Every test-mode deck prints the largest clamp current; the reference
+       rises after avdd. The tail reservoirs of the mux went with the
+       starved forces' move to bias lines of their own.
+     - Rows modes_clamp_*, testmux_clamp and testpin_clamp (at most 1 nA).
+       The reruns of the peak changes with gear of the second order and the
+       runs with smaller reservoirs on vswn and vswp are in signoff/pending.
+   * - F8
+     - dvdd rose inside the amplifier's own start-up and the switch paths
+       were judged only from 9.5 us; dvdd with tm_rst_n high was untested.
+     - misleads a reader
+     - dvdd rises at 6 us, after the reference settles, and the switch paths
+       are judged from 5 us; a last change brings dvdd back with tm_rst_n
+       high, and its code is read from the register's lines.
+     - Modes decks: rows modes_reset_high_peak_* (at most 1.1 Ib) and
+       modes_reset_high_atest_*, with the working, starved and follower rows
+       judged in the decoded code.
+   * - F9
+     - The matrix judged only the last visit to 011 and 100; testreg's
+       off_max_v had no row.
+     - minor
+     - The visit farthest from one tail unit stands for all; a row on
+       off_max_v.
+     - Test test_matrix_copy_worst_visit; row testreg_off (at most 0.2 V).
+   * - F10
+     - The model was held on GBW alone, and its phase margin read about
+       10 deg above the transistors'.
+     - misleads a reader
+     - A first-stage pole and the summing mirror's pole on half of the
+       current, each extracted from the blocks at every corner (Behavioural
+       model, section First-stage poles).
+     - Row model_phase_margin (at most 5 deg): 1.21 to 2.12 deg at the four
+       corners (``signoff sim`` of the model bench, before the move of the
+       logic onto bias lines of its own).
+   * - F11
+     - The model's slew limit came from a static sweep and reversed the
+       asymmetry of the edges; the stated cause was wrong.
+     - misleads a reader
+     - One limit for each edge from the transistor step bench, and the cause
+       of each edge written out (Behavioural model, section Slew).
+     - Row model_slew (at most 10 %): 2.36 % to 3.30 % at the four corners
+       (same run).
+   * - F12
+     - The swing figure was the clamp level of a 10 mV error in a gain of -1,
+       where the stage is already clamped.
+     - minor
+     - The output range where the inverting stage keeps its gain within 1 %
+       of its mid-supply value, 100 kOhm to VDD/2 and 2 pF; the pin table's
+       range is that figure.
+     - Swing bench at the four corners: narrowest 0.064 V to VDD-0.092 V at
+       ss_hot.
    * - F13
      - CI took about 190 CPU-minutes, three quarters in the modes decks,
        about 100 of the 120 minutes of a run on two cores.

@@ -100,7 +100,8 @@ biased toward its inactive state while avdd ramps with dvdd absent (unequal
 loads and two small cap_cmim). The latch would keep its last state when dvdd
 drops with a line high, so a third branch clears it once both inputs are low.
 That branch draws about 20 nA from avdd while dvdd is present, through a long
-PMOS on pbias.
+PMOS on pidle, a bias line of its own from kunra_bias. A restorer on the
+stack node of each NOR holds that node while both of its PMOS are off.
 
 Test mux
 --------
@@ -109,19 +110,23 @@ kunra_testmux is static hv logic on avdd. Each single-pair code first opens
 the transmission gates between the switch gates and their references, then
 turns on a hold pull on the switch that must turn off, and last a force pull
 on the switch that must carry the whole tail. The force pulls are starved to
-about 0.15 of a tail unit (a device on ntail or ptail), so the forced gate
-and the tail node behind it move over a few microseconds, and the charge of
-the tail node never lifts the switch path past 1.1 Ib. On leaving a
-single-pair code the force is released first and the forced gate's
-transmission gates close, and then the hold ends and the held gate's
-transmission gates close. Every pull and transmission gate reaches its switch
-gate through about 300 kOhm, so a switch gate moves with a time constant of
-about 30 ns (gswn) to 60 ns (gswp) whatever drives it, and 2 pF reservoirs on
-vswn and vswp, and on ntail and ptail, keep the bias lines still when a switch
-gate returns to its reference or a force starts or ends. An earlier mux held
-the off switch about 2 us longer than the force, through a starved delay; it
-was taken out because no switch peak needed it and the simulator stopped
-where it ended (Design notes, section Lingering holds taken out).
+about 0.15 of a tail unit by a device on nstarve or pstarve, two bias lines
+of kunra_bias at the current density of ntail and ptail that feed nothing
+else, so the forced gate and the tail node behind it move over a few
+microseconds, and the charge of the tail node never lifts the switch path past
+1.1 Ib. On leaving a single-pair code the force is released first and the
+forced gate's transmission gates close, and then the hold ends and the held
+gate's transmission gates close. Every pull and transmission gate reaches its
+switch gate through about 300 kOhm, so a switch gate moves with a time
+constant of about 30 ns (gswn) to 60 ns (gswp) whatever drives it, and 2 pF
+reservoirs on vswn and vswp keep those references still when a switch gate
+returns to them. Every node inside a series stack of the gates has a
+restorer to the far rail, gated by the input of the device below it, so no
+node floats in any code (Design notes, section Operating point of the shipped
+netlist). An earlier mux held the off switch about 2 us longer than the
+force, through a starved delay, and hung its starved pulls and two more
+reservoirs on ntail and ptail; both were taken out (Design notes, sections
+Lingering holds taken out and Operating point of the shipped netlist).
 
 The N-only and P-only requests are interlocked after the shifters. Each
 request needs its own line high and the other line low, so both lines high

@@ -373,6 +373,7 @@ N_ONLY_FROM = 1.5
 P_ONLY_UP_TO = 1.6
 SINGLE_PAIR = {"001": ("n", "p"), "010": ("p", "n")}
 AVERAGE = 0.2e-6
+COPY_UNIT = 1e-6
 
 
 def in_window(code, vcm):
@@ -387,29 +388,60 @@ def level(time, values, moment):
     return mean_over(time, values, moment - AVERAGE / 2, moment + AVERAGE / 2)
 
 
+# the switch paths are judged from 1 us before dvdd arrives
+DVDD_LEAD = 1e-6
+LINES = ("n_only", "p_only", "p_copy", "n_copy")
+
+
+def decoded(n_only, p_only, p_copy, n_copy):
+    """Code that the mux acts on for a set of mode lines: a single-pair request needs
+    its own line high and the other low, and each copy follows its own line."""
+    if n_only and not p_only:
+        return "001"
+    if p_only and not n_only:
+        return "010"
+    if p_copy and not n_copy:
+        return "011"
+    if n_copy and not p_copy:
+        return "100"
+    return "000"
+
+
 def modes(vcm, sequence="reduced"):
     data = read_wrdata(run_file("modes.txt"))
-    time, idd, iatest, iswn, iswp, inpair, ippair = require(
-        data, "time", "idd", "iatest", "iswn", "iswp", "inpair", "ippair"
+    time, idd, iatest, iswn, iswp, inpair, ippair, iclamp = require(
+        data, "time", "idd", "iatest", "iswn", "iswp", "inpair", "ippair", "iclamp"
     )
-    source, out = require(data, "v(src)", "v(out)")
+    source, out, logic = require(data, "v(src)", "v(out)", "v(dvdd)")
+    lines = dict(zip(LINES, require(data, *(f"v({line})" for line in LINES))))
+    steps_of_run = changes(SEQUENCES[sequence])
+
+    # the reference's compliance clamp over the whole run, start-up included
+    figure("clamp_max_na", worst(np.abs(iclamp), "max") * 1e9)
 
     # switch paths through every change, and their normal state at each settled point
-    # avdd and the reference ramp up over the first microsecond of the modes decks
-    # and dvdd follows; the switch paths are judged over every code change, from
-    # the point where that first change counts as settled
-    after = time >= changes(SEQUENCES[sequence])[0][4]
-    figure("switch_peak_ua",
-           worst(np.maximum(np.abs(iswn[after]), np.abs(iswp[after])), "max") * 1e6)
+    after = time >= steps_of_run[0][2] - DVDD_LEAD
+    peak = np.maximum(np.abs(iswn), np.abs(iswp))
+    figure("switch_peak_ua", worst(peak[after], "max") * 1e6)
     settled_state = []
     steps = []
     starved = []
     working = []
     errors = []
-    copies = {}
+    copies = {"p": [], "n": []}
     off = []
     settled_supply = {}
-    for name, code, moment, judged, settled in changes(SEQUENCES[sequence]):
+    for name, code, moment, judged, settled in steps_of_run:
+        if code == "random":
+            # tm_rst_n high as dvdd rises: the code is whatever the flops came up in
+            high = level(time, logic, settled) / 2
+            state = {line: level(time, wave, settled) > high for line, wave in lines.items()}
+            code = decoded(**state)
+            window = (time >= moment) & (time <= settled)
+            figure("reset_high_lines", sum(2 ** k for k, line in enumerate(LINES) if state[line]))
+            figure("reset_high_peak_ua", worst(peak[window], "max") * 1e6)
+            expected = (COPY_UNIT if state["p_copy"] else 0) - (COPY_UNIT if state["n_copy"] else 0)
+            figure("reset_high_atest_error_ua", abs(level(time, iatest, settled) - expected) * 1e6)
         supply_settled = level(time, idd, settled)
         settled_supply[name] = supply_settled
         steps.append(abs(level(time, idd, judged) / supply_settled - 1))
@@ -423,10 +455,12 @@ def modes(vcm, sequence="reduced"):
         if in_window(code, vcm):
             errors.append(abs(level(time, out, settled) - level(time, source, settled)))
         pin = level(time, iatest, settled)
+        if name == "dvdd_reset_high":
+            continue
         if code == "011":
-            copies["p"] = pin
+            copies["p"].append(pin)
         elif code == "100":
-            copies["n"] = pin
+            copies["n"].append(pin)
         else:
             off.append(abs(pin))
 
@@ -439,8 +473,14 @@ def modes(vcm, sequence="reduced"):
     figure("working_pair_min_ua", worst(working, "min") * 1e6)
     figure("starved_pair_max_ua", worst(starved, "max") * 1e6)
     figure("follow_err_max_mv", worst(errors, "max") * 1e3)
-    figure("atest_p_copy_ua", copies["p"] * 1e6)
-    figure("atest_n_copy_ua", copies["n"] * 1e6)
+
+    # the matrix visits each copy code several times, so the visit farthest from one
+    # tail unit (1 uA) stands for them all
+    for side in ("p", "n"):
+        if not copies[side]:
+            raise ValueError(f"no visit to the {side} tail copy code")
+        farthest = max(copies[side], key=lambda current: abs(abs(current) - COPY_UNIT))
+        figure(f"atest_{side}_copy_ua", farthest * 1e6)
     figure("atest_off_na", worst(off, "max") * 1e9)
 
 
@@ -476,8 +516,10 @@ PIN_READS = {"p": [17.8e-6, 20.8e-6, 23.8e-6, 26.8e-6, 29.8e-6],
 
 def testpin():
     data = read_wrdata(run_file("testpin.txt"))
-    time, pin, itn, itp, pin_level = require(data, "time", "ipin", "itn", "itp", "v(atest)")
+    time, pin, itn, itp, pin_level, iclamp = require(
+        data, "time", "ipin", "itn", "itp", "v(atest)", "iclamp")
     state("testpin.txt")
+    figure("clamp_max_na", worst(np.abs(iclamp), "max") * 1e9)
     errors = []
     for side, unit, sign in (("p", itp, 1), ("n", itn, -1)):
         for level, moment in zip(PIN_LEVELS, PIN_READS[side]):

@@ -7,26 +7,35 @@ EDGE = 1e-9
 DWELL = 10e-6
 MARGIN = 0.5e-6
 JUDGED = 5e-6
-RELEASE = 4e-6
 RESET_WIDTH = 1e-6
 DVDD_RAMP = 1e-6
+
+# dvdd arrives once the amplifier has settled from its own start-up (avdd over
+# the first microsecond, the reference over the second), and tm_rst_n is
+# released 2 us after dvdd is up
+DVDD_LATE = 6e-6
+RELEASE = 9e-6
+FIRST_LOAD = 12e-6
 CODES = ("000", "001", "010", "011", "100", "101", "110", "111")
 NAMES = {"000": "normal", "001": "n_only", "010": "p_only", "011": "p_copy", "100": "n_copy",
          "101": "reserved_5", "110": "reserved_6", "111": "reserved_7"}
 
 # start, action, code after it, name of the change
+# the last change brings dvdd back with tm_rst_n held high, so the register comes
+# up in whatever state its flops take, and the code is read from its outputs
 REDUCED = [
-    (1e-6, "dvdd_up", "000", "dvdd_late"),
-    (10e-6, "load", "001", "normal_to_n_only"),
-    (20e-6, "load", "000", "n_only_to_normal"),
-    (30e-6, "load", "010", "normal_to_p_only"),
-    (40e-6, "load", "001", "p_only_to_n_only"),
-    (50e-6, "load", "010", "n_only_to_p_only"),
-    (60e-6, "reset", "000", "reset_from_p_only"),
-    (70e-6, "load", "011", "normal_to_p_copy"),
-    (80e-6, "load", "100", "p_copy_to_n_copy"),
-    (90e-6, "load", "001", "n_copy_to_n_only"),
-    (100e-6, "dvdd_down", "000", "dvdd_absent"),
+    (DVDD_LATE, "dvdd_up", "000", "dvdd_late"),
+    (FIRST_LOAD, "load", "001", "normal_to_n_only"),
+    (FIRST_LOAD + 10e-6, "load", "000", "n_only_to_normal"),
+    (FIRST_LOAD + 20e-6, "load", "010", "normal_to_p_only"),
+    (FIRST_LOAD + 30e-6, "load", "001", "p_only_to_n_only"),
+    (FIRST_LOAD + 40e-6, "load", "010", "n_only_to_p_only"),
+    (FIRST_LOAD + 50e-6, "reset", "000", "reset_from_p_only"),
+    (FIRST_LOAD + 60e-6, "load", "011", "normal_to_p_copy"),
+    (FIRST_LOAD + 70e-6, "load", "100", "p_copy_to_n_copy"),
+    (FIRST_LOAD + 80e-6, "load", "001", "n_copy_to_n_only"),
+    (FIRST_LOAD + 90e-6, "dvdd_down", "000", "dvdd_absent"),
+    (FIRST_LOAD + 100e-6, "dvdd_up_reset_high", "random", "dvdd_reset_high"),
 ]
 
 
@@ -46,9 +55,9 @@ def every_change(start="000"):
 
 def matrix():
     """Every code-to-code change, then a reset and dvdd dropped, after dvdd comes up late."""
-    sequence = [(1e-6, "dvdd_up", "000", "dvdd_late")]
+    sequence = [(DVDD_LATE, "dvdd_up", "000", "dvdd_late")]
     codes = every_change()
-    time = 10e-6
+    time = FIRST_LOAD
     for before, after in zip(codes, codes[1:]):
         sequence.append((time, "load", after, f"{NAMES[before]}_to_{NAMES[after]}"))
         time += DWELL
@@ -56,12 +65,15 @@ def matrix():
     sequence.append((time + DWELL, "reset", "000", "reset_from_n_only"))
     sequence.append((time + 2 * DWELL, "load", "010", "again_normal_to_p_only"))
     sequence.append((time + 3 * DWELL, "dvdd_down", "000", "dvdd_absent"))
+    sequence.append((time + 4 * DWELL, "dvdd_up_reset_high", "random", "dvdd_reset_high"))
     return sequence
 
 
 # the tail copies on the test pin, each held for the five pin levels of the testpin deck
+# dvdd comes up earlier here, because the first copy is loaded at 10 us and no
+# switch path is judged in this deck
 TESTPIN = [
-    (1e-6, "dvdd_up", "000", "dvdd_late"),
+    (4e-6, "dvdd_up", "000", "dvdd_late"),
     (10e-6, "load", "011", "normal_to_p_copy"),
     (30e-6, "load", "100", "p_copy_to_n_copy"),
 ]
@@ -128,6 +140,10 @@ def waves(sequence):
         if action == "dvdd_up":
             supply.set(start, high, DVDD_RAMP)
             reset.set(RELEASE, high)
+        elif action == "dvdd_up_reset_high":
+            if reset.points[-1][1] != high:
+                raise ValueError(f"tm_rst_n is not high ahead of {start:g} s")
+            supply.set(start, high, DVDD_RAMP)
         elif action == "dvdd_down":
             supply.set(start, low, DVDD_RAMP)
         elif action == "reset":

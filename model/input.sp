@@ -14,7 +14,8 @@ Rsrc cm cmp 1k
 Vdiff inp cmp dc 0 ac 0
 Emirror mirror cm cmp inp 1
 Vinn inn mirror dc 0 ac 0
-xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc kunra_bias
+xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc pidle nstarve pstarve
++ kunra_bias
 xinput avdd 0 inp inn ibias pbias ntail ptail vswn vswp dn1 dn2 dp1 dp2
 + sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd kunra_input
 xsumming avdd 0 ibias ncas dn1 dn2 dp1 dp2 s1 kunra_summing

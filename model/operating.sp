@@ -4,7 +4,8 @@
 * supplies and reference
 Vdd avdd 0 {vdd}
 Iref avdd ibias 10u
-xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc kunra_bias
+xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc pidle nstarve pstarve
++ kunra_bias
 
 * output held at mid-supply as in the loop bench
 xoutput avdd 0 s1 out pload kunra_output

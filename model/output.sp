@@ -7,7 +7,8 @@ Vdd avdd 0 {vdd}
 Vdd2 avdd2 0 {vdd}
 Vss2 avss2 0 0
 Iref avdd ibias 10u
-xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc kunra_bias
+xbias avdd 0 ibias ncas ntail pbias ptail pload vswn vswp ncc pcc pidle nstarve pstarve
++ kunra_bias
 xoutput avdd2 avss2 s1 out pload kunra_output
 
 * s1 at its operating point, output at mid-supply

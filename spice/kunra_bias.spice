@@ -1,5 +1,6 @@
 * kunra_bias
 .subckt kunra_bias avdd avss ibias ncas ntail pbias ptail pload vswn vswp ncc pcc
++ pidle nstarve pstarve
 
 * reference, cascoded diode (ibias is the nbias net)
 XMR0 rc ibias avss avss sg13_hv_nmos w=10.3u l=12u ng=1
@@ -60,6 +61,23 @@ XMB9 pcc ncas pc0 avss sg13_hv_nmos w=2u l=1u ng=1
 XMPD pcc pcc xcp avdd sg13_hv_pmos w=3u l=2u ng=1
 XMPR xcp ptail avdd avdd sg13_hv_pmos w=6.6u l=4u ng=1
 
+* logic bias, one unit each, apart from the lines of the core
+* the shifters' rest pull-ups and the mux's starved forces hung on pbias, ntail
+* and ptail before; with the pull-ups on pbias the operating point of the
+* shipped netlist failed at ff_cold (design notes, section Operating point of
+* the shipped netlist), and every force that started or ended kicked the tail
+* lines of the input stage
+* each diode runs at the current density of the line it replaces, so the
+* devices that it feeds keep their currents
+XMB10 pi0 ibias avss avss sg13_hv_nmos w=1.15u l=12u ng=1
+XMB11 pidle ncas pi0 avss sg13_hv_nmos w=2u l=1u ng=1
+XMPI pidle pidle avdd avdd sg13_hv_pmos w=1.6u l=2u ng=1
+XMSF nstarve pbias avdd avdd sg13_hv_pmos w=1.6u l=2u ng=1
+XMNF nstarve nstarve avss avss sg13_hv_nmos w=2u l=4u ng=1
+XMB12 ps0 ibias avss avss sg13_hv_nmos w=1.15u l=12u ng=1
+XMB13 pstarve ncas ps0 avss sg13_hv_nmos w=2u l=1u ng=1
+XMPF pstarve pstarve avdd avdd sg13_hv_pmos w=6u l=4u ng=1
+
 * wire loads
 XW1 ibias avss cparasitic c=10f
 XW2 ncas avss cparasitic c=20f
@@ -71,4 +89,7 @@ XW7 vswn avss cparasitic c=10f
 XW8 vswp avss cparasitic c=10f
 XW9 ncc avss cparasitic c=5f
 XW10 pcc avss cparasitic c=5f
+XW11 pidle avss cparasitic c=5f
+XW12 nstarve avss cparasitic c=5f
+XW13 pstarve avss cparasitic c=5f
 .ends kunra_bias

@@ -1,5 +1,5 @@
 * kunra_levelshift
-.subckt kunra_levelshift avdd avss pbias in in_b out out_b
+.subckt kunra_levelshift avdd avss pidle in in_b out out_b
 
 * input pair, driven from dvdd
 XMNA set_b in avss avss sg13_hv_nmos w=3u l=0.45u ng=1
@@ -27,7 +27,7 @@ XMK clear_b set_b avss avss sg13_hv_nmos w=0.3u l=1u ng=1
 * inputs are low and clears it; the pull-up costs about 20 nA while dvdd is present
 XMI1 idle in avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMI2 idle in_b avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMIL idle pbias avdd avdd sg13_hv_pmos w=0.4u l=25u ng=1
+XMIL idle pidle avdd avdd sg13_hv_pmos w=0.4u l=25u ng=1
 XMR clear_b idle avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * outputs, never both high
@@ -42,9 +42,11 @@ XW3 out avss cparasitic c=5f
 XW4 out_b avss cparasitic c=5f
 .ends kunra_levelshift
 
+* the stack node has a restorer to avss, as the gates of the mux have
 .subckt kunra_levelshift_nor y a b avdd avss
 XMP1 x a avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 XMP2 y b x avdd sg13_hv_pmos w=1u l=0.4u ng=1
 XMN1 y a avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN2 y b avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMR x b avss avss sg13_hv_nmos w=0.3u l=0.45u ng=1
 .ends kunra_levelshift_nor

@@ -1,6 +1,6 @@
 * kunra_testmux
 .subckt kunra_testmux avdd avss n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b
-+ vswn vswp gswn gswp ncc pcc gcn gcp ntail ptail
++ vswn vswp gswn gswp ncc pcc gcn gcp nstarve pstarve
 
 * single-pair requests
 * each request takes a line and the other line's complement, so both lines high is normal mode
@@ -31,15 +31,6 @@ XMTP2 pull_v tgv_p vswp avdd sg13_hv_pmos w=2u l=0.4u ng=1
 XCRN vswn avss cap_cmim w=36u l=36u
 XCRP vswp avdd cap_cmim w=36u l=36u
 
-* reservoirs on the tail gates: the starved pulls of the mux hang on ntail
-* and ptail, and their drains swing rail to rail in nanoseconds when a force
-* starts or ends; about 2 pF on each keeps that charge off the tail lines of
-* the input stage (about 1 pF of gate on ntail, 3 pF on ptail); in scratch runs
-* of the testmux deck at ff_cold the simulator also stopped less often with
-* them (Design notes, section Simulator tolerances of the test-mode decks)
-XCRT ntail avss cap_cmim w=36u l=36u
-XCRQ ptail avdd cap_cmim w=36u l=36u
-
 * every pull and transmission gate reaches a switch gate through about
 * 300 kOhm, so the gate moves with a time constant of about 30 ns (gswn) and
 * 60 ns (gswp) at tt, above the 10 ns of the 1:3 mirror's diode node: a gate
@@ -65,7 +56,7 @@ XMHN pull_w hold_n avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 * the force is starved to about 0.15 of a tail unit, so gswp and tp fall over a
 * few microseconds and the charge of tp never lifts the switch path past 1.1 Ib
 XMFN pull_v force_n force_ns avss sg13_hv_nmos w=1u l=0.45u ng=1
-XMFNL force_ns ntail avss avss sg13_hv_nmos w=0.6u l=8u ng=1
+XMFNL force_ns nstarve avss avss sg13_hv_nmos w=0.6u l=8u ng=1
 
 * p pair only, hold then force
 * each force waits for the hold of the other code on the same gate, so opposite
@@ -77,9 +68,9 @@ XH7 hold_p_on hold_p_b avdd avss kunra_testmux_inv
 XF4 force_p_b request_p hold_p_on tgw_off hold_n_b avdd avss kunra_testmux_nand4
 XMHP pull_v hold_p_b avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
 
-* starved the same way on ptail, for tn and the n switch path
+* starved the same way, for tn and the n switch path
 XMFP pull_w force_p_b force_ps avdd sg13_hv_pmos w=2u l=0.4u ng=1
-XMFPL force_ps ptail avdd avdd sg13_hv_pmos w=1.8u l=8u ng=1
+XMFPL force_ps pstarve avdd avdd sg13_hv_pmos w=1.8u l=8u ng=1
 
 * p tail copy, gcp from pcc or avdd
 * 1 um devices serve the few um2 of a copy cascode gate
@@ -114,6 +105,12 @@ XW8 tgv_p avss cparasitic c=3f
 .ends kunra_testmux
 
 * gates, near the smallest hv devices, because each drives a few fF and no path is timed
+* every node inside a series stack has a restorer to the far rail, gated by the
+* input of the device below it: a node between two off devices is otherwise held
+* only by leakage, about 1e-15 A at -20 C, and with nothing but rshunt on it
+* Newton could not settle the operating point at ff_cold (design notes, section
+* Operating point of the shipped netlist); the restorer is off whenever the
+* device below conducts, so it draws no current in any state
 .subckt kunra_testmux_inv y a avdd avss
 XMP y a avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 XMN y a avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -124,6 +121,7 @@ XMP1 y a avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 XMP2 y b avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 XMN1 y a x avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN2 x b avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMR x b avdd avdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 .ends kunra_testmux_nand2
 
 .subckt kunra_testmux_nand3 y a b c avdd avss
@@ -133,6 +131,8 @@ XMP3 y c avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 XMN1 y a x1 avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN2 x1 b x2 avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN3 x2 c avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMR1 x1 b avdd avdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XMR2 x2 c avdd avdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 .ends kunra_testmux_nand3
 
 .subckt kunra_testmux_nand4 y a b c d avdd avss
@@ -144,4 +144,7 @@ XMN1 y a x1 avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN2 x1 b x2 avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN3 x2 c x3 avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN4 x3 d avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMR1 x1 b avdd avdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XMR2 x2 c avdd avdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+XMR3 x3 d avdd avdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 .ends kunra_testmux_nand4

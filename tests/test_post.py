@@ -478,10 +478,11 @@ def make_swing(d, vdd=3.3, low=0.1, high=3.18, knee=0.1):
     return {"swing_low_v": low - reach, "swing_high_v": high + reach}
 
 
-def make_modes(d, vcm=1.65, peak=10.5e-6):
+def make_modes(d, vcm=1.65, peak=10.5e-6, sequence="reduced"):
     """A run of the modes sequence with known levels in every code."""
-    from kunra.stimulus import changes
-    time = np.round(np.arange(0, 110e-6 + 1e-12, 20e-9), 12)
+    from kunra.stimulus import SEQUENCES, changes, end_of
+    steps = changes(SEQUENCES[sequence])
+    time = np.round(np.arange(0, end_of(SEQUENCES[sequence]) + 1e-12, 20e-9), 12)
     idd = np.full(time.size, 240e-6)
     iatest = np.full(time.size, 2e-12)
     iswn = np.zeros(time.size)
@@ -489,11 +490,22 @@ def make_modes(d, vcm=1.65, peak=10.5e-6):
     inpair = np.full(time.size, 10e-6)
     ippair = np.full(time.size, 10e-6)
     out = np.full(time.size, vcm)
-    supply = {"000": 240e-6, "001": 280e-6, "010": 275e-6, "011": 241e-6, "100": 242e-6}
-    for name, code, moment, judged, settled in changes():
+    lines = {line: np.zeros(time.size) for line in ("n_only", "p_only", "p_copy", "n_copy")}
+    supply = {"000": 240e-6, "001": 280e-6, "010": 275e-6, "011": 241e-6, "100": 242e-6,
+              "101": 240e-6, "110": 240e-6, "111": 240e-6}
+    # the register comes up from tm_rst_n high in code 001 with the p copy line also high
+    random_lines = {"n_only": 1.2, "p_copy": 1.2}
+    for name, code, moment, judged, settled in steps:
         after = time >= moment
+        if code == "random":
+            code = "001"
+            for line, value in random_lines.items():
+                lines[line][after] = value
         idd[after] = supply[code]
-        iatest[after] = {"011": 0.97e-6, "100": -1.01e-6}.get(code, 3e-12)
+        copy = {"011": 0.97e-6, "100": -1.01e-6}.get(code, 3e-12)
+        if name == "dvdd_reset_high":
+            copy = 0.98e-6
+        iatest[after] = copy
         iswn[after] = 10e-6 if code == "010" else 0.2e-9
         iswp[after] = 9.8e-6 if code == "001" else 0.1e-9
         inpair[after] = {"001": 39e-6, "010": 0.3e-6}.get(code, 10e-6)
@@ -501,19 +513,26 @@ def make_modes(d, vcm=1.65, peak=10.5e-6):
         out[after] = vcm + {"001": 2e-3, "010": -3e-3}.get(code, 1e-3)
 
     # a supply step 5 us after one change, still 1 % off its settled value
-    name, code, moment, judged, settled = changes()[3]
+    name, code, moment, judged, settled = steps[3]
     idd[(time >= judged - 0.2e-6) & (time <= judged + 0.2e-6)] *= 1.01
-    iswp[np.argmin(np.abs(time - 40.4e-6))] = peak
+    iswp[np.argmin(np.abs(time - steps[4][2] - 0.05e-6))] = peak
+    # the clamp conducts 0.3 nA once, during start-up
+    iclamp = np.full(time.size, -1e-14)
+    iclamp[np.argmin(np.abs(time - 1.5e-6))] = 0.3e-9
     write(d, "modes.txt", ("time", time), ("idd", idd), ("iatest", iatest), ("iswn", iswn),
-          ("iswp", iswp), ("inpair", inpair), ("ippair", ippair), ("v(src)", np.full(time.size, vcm)),
-          ("v(out)", out), ("v(dvdd)", np.full(time.size, 1.2)))
-    expected = {"switch_peak_ua": peak * 1e6}
-    for name, code, *_ in changes():
-        expected[f"idd_{name}_ua"] = supply[code] * 1e6
+          ("iswp", iswp), ("inpair", inpair), ("ippair", ippair), ("iclamp", iclamp),
+          ("v(src)", np.full(time.size, vcm)), ("v(out)", out), ("v(dvdd)", np.full(time.size, 1.2)),
+          *[(f"v({line})", wave) for line, wave in lines.items()])
+    expected = {"clamp_max_na": 0.3, "switch_peak_ua": peak * 1e6}
+    for name, code, *_ in steps:
+        if code == "random":
+            expected.update(reset_high_lines=5, reset_high_peak_ua=9.8,
+                            reset_high_atest_error_ua=0.02)
+        expected[f"idd_{name}_ua"] = supply["001" if code == "random" else code] * 1e6
     window_low = vcm <= 1.6
     window_high = vcm >= 1.5
-    working = [39.0] * window_high + [38.0] * window_low
-    starved = [0.2] * window_high + [0.3] * window_low
+    working = [39.0] * (2 * window_high) + [38.0] * window_low
+    starved = [0.2] * (2 * window_high) + [0.3] * window_low
     errors = [1.0] + [2.0] * window_high + [3.0] * window_low
     expected.update({
         "switch_state_ua": 0.0002,
@@ -560,8 +579,9 @@ def make_testpin(d, p_error=0.02, n_error=-0.03):
     pin[n_code] = -itn[n_code] * (1 + n_error * level[n_code] / 2.5)
     write(d, "testpin.txt", ("time", time), ("ipin", pin), ("itn", itn), ("itp", itp),
           ("iswn", np.full(time.size, 1e-12)), ("iswp", np.full(time.size, 2e-12)),
-          ("v(atest)", level))
+          ("iclamp", np.full(time.size, -2e-14)), ("v(atest)", level))
     return {"switch_state_ua": 1e-6,
+            "clamp_max_na": 2e-5,
             "copy_p_ua": 0.97 * (1 + p_error * 0.6),
             "copy_n_ua": 1.01 * (1 + n_error * 0.6),
             "copy_err_pct": max(abs(p_error), abs(n_error)) * 100}
@@ -899,41 +919,84 @@ def test_modes(run_dir, capsys, bench, vcm):
           loose={"switch_state_ua": {"rel": 1e-2}, "atest_off_na": {"rel": 1e-2}})
 
 
+def rewrite(d, **columns):
+    data = read_wrdata(d / "modes.txt")
+    data.update(columns)
+    write(d, "modes.txt", *data.items())
+    return data
+
+
 def test_modes_peak_at_either_switch(run_dir, capsys):
     make_modes(run_dir, 1.65)
     data = read_wrdata(run_dir / "modes.txt")
-    names = ["time", "idd", "iatest", "iswp", "iswn", "inpair", "ippair", "v(src)", "v(out)",
-             "v(dvdd)"]
-    write(run_dir, "modes.txt", *[(name, data[other]) for name, other in zip(
-        ["time", "idd", "iatest", "iswn", "iswp", "inpair", "ippair", "v(src)", "v(out)",
-         "v(dvdd)"], names)])
+    rewrite(run_dir, iswn=data["iswp"], iswp=data["iswn"])
     post.modes_mid()
     assert figures(capsys)["switch_peak_ua"] == pytest.approx(10.5)
 
 
-def test_modes_peak_skips_power_up(run_dir, capsys):
-    # a switch path running high while avdd ramps up is no code change
+# a switch path running high while avdd and the reference ramp up is no code
+# change, but dvdd rises at 6 us and the switch paths are judged from 5 us
+@pytest.mark.parametrize("start, stop, level, expected", [(0.5e-6, 4.5e-6, 30e-6, 10.5),
+                                                          (5.2e-6, 5.4e-6, 12e-6, 12.0)])
+def test_modes_peak_window(run_dir, capsys, start, stop, level, expected):
     make_modes(run_dir, 1.65)
     data = read_wrdata(run_dir / "modes.txt")
-    iswn = data["iswn"].copy()
-    iswn[(data["time"] > 0.5e-6) & (data["time"] < 2.5e-6)] = 30e-6
-    names = ["time", "idd", "iatest", "iswn", "iswp", "inpair", "ippair", "v(src)", "v(out)",
-             "v(dvdd)"]
-    write(run_dir, "modes.txt", *[(name, iswn if name == "iswn" else data[name])
-                                  for name in names])
+    iswn = np.where((data["time"] > start) & (data["time"] < stop), level, data["iswn"])
+    rewrite(run_dir, iswn=iswn)
     post.modes_mid()
-    assert figures(capsys)["switch_peak_ua"] == pytest.approx(10.5)
+    assert figures(capsys)["switch_peak_ua"] == pytest.approx(expected)
 
 
 def test_modes_mode_kept_without_dvdd(run_dir, capsys):
+    from kunra.stimulus import REDUCED, changes
     make_modes(run_dir, 1.65)
     data = read_wrdata(run_dir / "modes.txt")
-    idd = np.where(data["time"] >= 100e-6, 280e-6, data["idd"])
-    names = ["time", "idd", "iatest", "iswn", "iswp", "inpair", "ippair", "v(src)", "v(out)",
-             "v(dvdd)"]
-    write(run_dir, "modes.txt", *[(name, idd if name == "idd" else data[name]) for name in names])
+    absent = [moment for name, _, moment, *_ in changes(REDUCED) if name == "dvdd_absent"][0]
+    again = [moment for name, _, moment, *_ in changes(REDUCED) if name == "dvdd_reset_high"][0]
+    idd = np.where((data["time"] >= absent) & (data["time"] < again), 280e-6, data["idd"])
+    rewrite(run_dir, idd=idd)
     post.modes_mid()
     assert figures(capsys)["dvdd_absent_idd_pct"] == pytest.approx(100 * (280 / 240 - 1), rel=1e-4)
+
+
+def test_modes_reset_high_decoded(run_dir, capsys):
+    # both single-pair lines high decode to normal mode, so neither pair is judged starved
+    make_modes(run_dir, 1.65)
+    data = read_wrdata(run_dir / "modes.txt")
+    from kunra.stimulus import REDUCED, changes
+    again = [moment for name, _, moment, *_ in changes(REDUCED) if name == "dvdd_reset_high"][0]
+    p_only = np.where(data["time"] >= again, 1.2, data["v(p_only)"])
+    ippair = np.where(data["time"] >= again, 5e-6, data["ippair"])
+    rewrite(run_dir, ippair=ippair, **{"v(p_only)": p_only})
+    post.modes_mid()
+    found = figures(capsys)
+    assert found["reset_high_lines"] == 7
+    assert found["starved_pair_max_ua"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_modes_missing_clamp(run_dir):
+    make_modes(run_dir, 1.65)
+    data = read_wrdata(run_dir / "modes.txt")
+    del data["iclamp"]
+    write(run_dir, "modes.txt", *data.items())
+    with pytest.raises(ValueError):
+        post.modes_mid()
+
+
+def test_matrix_copy_worst_visit(run_dir, capsys):
+    # the second visit to 011 reads 8 % low and stands for both
+    from kunra.stimulus import SEQUENCES, changes
+    make_modes(run_dir, 1.65, sequence="matrix")
+    data = read_wrdata(run_dir / "modes.txt")
+    visits = [(moment, settled) for name, code, moment, judged, settled
+              in changes(SEQUENCES["matrix"]) if code == "011"]
+    assert len(visits) > 1
+    start, end = visits[1]
+    iatest = np.where((data["time"] >= start) & (data["time"] <= end + 0.2e-6), 0.92e-6,
+                      data["iatest"])
+    rewrite(run_dir, iatest=iatest)
+    post.matrix_mid()
+    assert figures(capsys)["atest_p_copy_ua"] == pytest.approx(0.92, rel=1e-3)
 
 
 def test_modes_short_run(run_dir):
@@ -955,7 +1018,7 @@ def test_testpin(run_dir, capsys, errors):
 def test_testpin_pin_not_held(run_dir):
     make_testpin(run_dir)
     data = read_wrdata(run_dir / "testpin.txt")
-    names = ["time", "ipin", "itn", "itp", "iswn", "iswp"]
+    names = ["time", "ipin", "itn", "itp", "iswn", "iswp", "iclamp"]
     write(run_dir, "testpin.txt", *[(name, data[name]) for name in names],
           ("v(atest)", np.full(data["time"].size, 1.5)))
     with pytest.raises(ValueError, match="pin is not at"):

@@ -31,15 +31,15 @@ stage follow.
 
 | Block | File | Contents |
 |---|---|---|
-| kunra_bias | spice/kunra_bias.spice | cascoded 10 uA reference diode, gate voltages for every source and cascode, replica switch references vswn and vswp, replica biases ncc and pcc of the tail-copy cascodes |
+| kunra_bias | spice/kunra_bias.spice | cascoded 10 uA reference diode, gate voltages for every source and cascode, replica switch references vswn and vswp, replica biases ncc and pcc of the tail-copy cascodes, and three one-unit bias lines of the logic alone (pidle for the shifters, nstarve and pstarve for the mux) |
 | kunra_input | spice/kunra_input.spice, layout/kunra_input.py | N pair (16/4) and P pair (24/2), ten-unit tails, switches MSWN and MSWP, two 1:3 mirrors with limiters, one-tenth tail copies MTNC and MTPC with their cascodes; drawn, and simulated from its extracted layout |
 | kunra_summing | spice/kunra_summing.spice | degenerated PMOS top mirror (14/0.6, 9 kOhm) with self-biased cascodes, 38 uA NMOS bottom sources and cascodes |
 | kunra_output | spice/kunra_output.spice | NMOS common source at 100 uA, PMOS load, Cc = 1.2 pF cap_cmim, Rz about 4 kOhm rppd |
 | kunra_levelshift | spice/kunra_levelshift.spice | one hv latch shifter per mode line from dvdd to avdd, inactive while avdd ramps without dvdd and cleared when dvdd drops |
-| kunra_testmux | spice/kunra_testmux.spice | hv logic on avdd: transmission gates from vswn and vswp to the switch gates, hold and starved force pulls with break-before-make and interlock, copy cascode gates from ncc and pcc |
+| kunra_testmux | spice/kunra_testmux.spice | hv logic on avdd: transmission gates from vswn and vswp to the switch gates, hold and starved force pulls with break-before-make and interlock, copy cascode gates from ncc and pcc; every stack node has a restorer |
 | kunra_testreg | rtl/kunra_testreg.sv | three-bit serial shift register and one-hot mode register on dvdd; `make rtl` writes its transistor netlist from the kit's standard cells to build/rtl/kunra_testreg.spice |
-| kunra_core | spice/kunra.spice | the four analog blocks with the switch gates on vswn and vswp, and the sense ports, copy cascode gates and copy drains brought out, for the benches of the amplifier |
-| kunra_testcore | spice/kunra.spice | the analog blocks with the level shifters and the test mux, sense ports, copy drains and the register's mode lines brought out, for the top and the test-mode benches |
+| kunra_core | spice/kunra.spice | the four analog blocks with the switch gates on vswn and vswp, and the sense ports, copy cascode gates and copy drains brought out, for the benches of the amplifier whose operating points do not yet converge on kunra_testcore |
+| kunra_testcore | spice/kunra.spice | the analog blocks with the level shifters and the test mux, the netlist that ships, with sense ports, copy drains and the register's mode lines brought out, for the top, the test-mode benches and the latch and shifted benches |
 | kunra | spice/kunra.spice | top level with the final port list: kunra_testcore with its sense ports on their rails and both copy drains on atest, and the test register |
 | model | model/kunra.va | Verilog-A model (doc/model.rst), compiled by OpenVAF with `make model` |
 
@@ -201,7 +201,12 @@ amplifier is measured with its loop broken at inn by a series source that
 carries vdd/2 - vcm and the AC stimulus, so the output sits at mid-supply and
 drives the real inverting input. Inputs come through 1 kOhm, the load is 2 pF,
 and supply current is read from a transient. Benches that read currents
-instance kunra_core with a 0 V source on each sense port. Every bench that
+instance kunra_core with a 0 V source on each sense port. The latch and
+shifted benches run on kunra_testcore in normal mode (dvdd at 1.2 V, the mode
+lines at the register's reset levels), the netlist that ships; the other
+benches of the amplifier stay on kunra_core, because their operating points on
+kunra_testcore failed at ff_cold and in ss_cold draws (doc/design_notes.rst,
+and signoff/pending). Every bench that
 takes a figure from an operating point or a DC sweep also writes both switch
 currents at each of its points and prints the largest of the smaller one as
 switch_state_ua, and the simulator runs with `rshunt=1e12`, which lets every
