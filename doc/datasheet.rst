@@ -179,8 +179,7 @@ Not simulated
   kunra_core, whose switch gates sit on vswn and vswp directly, because their
   operating points on the shipped netlist failed at ff_cold and in ss_cold
   draws. In normal mode the mux adds two transmission gates and 300 kOhm in
-  series with each switch gate, which carry no DC current, and 2 pF
-  reservoirs on vswn and vswp. The latch and shifted benches, the top-level
+  series with each switch gate, which carry no DC current. The latch and shifted benches, the top-level
   benches (ramp, idd, powerup) and the test-mode benches include it.
 - Mismatch outside the offset and tracking benches (40 samples at ss_cold).
   The tail copies, the test mode and the datasheet benches run on the

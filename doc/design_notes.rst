@@ -724,6 +724,34 @@ A pin keeper on ibias (three long diode-connected NMOS to avss, about 50 pA at
 1 V) let the tt copy bench converge in one scratch run but left the others as
 they were, and it was taken out again.
 
+Reservoirs taken out
+--------------------
+
+The mux had 2 pF of cap_cmim on each of vswn, vswp, ntail and ptail, about
+5200 um2 in all. Those on ntail and ptail went with the starved forces' move
+to bias lines of their own (section Operating point of the shipped netlist).
+Those on vswn and vswp dated from before the 300 kOhm ahead of each switch
+gate, when a gate that returned from its rail took 0.23 V off vswn. With the
+resistor the returning charge reaches the reference over tens of
+nanoseconds. The modes decks at 0.05 V and VDD/2 were run at ff_cold, the
+corner of the largest switch peaks, with 2 pF, 1 pF, 0.5 pF and no
+reservoir on vswn and vswp (``signoff sim`` in scratch copies of the
+project, input stage extracted, backward Euler), and the testmux deck with
+none at the four corners:
+
+=========================  ================  ================  ==================
+Reservoir on vswn, vswp    Peak, 0.05 V      Peak, VDD/2       Every other row
+=========================  ================  ================  ==================
+2 pF                       10.840 uA         10.840 uA         met
+1 pF                       10.840 uA         10.840 uA         met
+0.5 pF                     10.841 uA         10.840 uA         met
+none                       10.837 uA         10.840 uA         met
+=========================  ================  ================  ==================
+
+Without the reservoirs every testmux row held at the four corners, with the
+switch gates within 0.028 mV of their targets at the end of every code. No
+row needs them, so they were taken out.
+
 Model phase margin and slew
 ---------------------------
 

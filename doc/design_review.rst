@@ -309,10 +309,12 @@ The table lists those that the project has changed so far.
      - misleads a reader
      - Every test-mode deck prints the largest clamp current; the reference
        rises after avdd. The tail reservoirs of the mux went with the
-       starved forces' move to bias lines of their own.
-     - Rows modes_clamp_*, testmux_clamp and testpin_clamp (at most 1 nA).
-       The reruns of the peak changes with gear of the second order and the
-       runs with smaller reservoirs on vswn and vswp are in signoff/pending.
+       starved forces' move to bias lines of their own, and those on vswn and
+       vswp after runs with 2 pF, 1 pF, 0.5 pF and none.
+     - Rows modes_clamp_*, testmux_clamp and testpin_clamp (at most 1 nA);
+       Design notes, section Reservoirs taken out. The reruns of the peak
+       changes with gear of the second order are in doc/test_mode.rst or,
+       where not made, in signoff/pending.
    * - F8
      - dvdd rose inside the amplifier's own start-up and the switch paths
        were judged only from 9.5 us; dvdd with tm_rst_n high was untested.

@@ -118,15 +118,14 @@ microseconds, and the charge of the tail node never lifts the switch path past
 forced gate's transmission gates close, and then the hold ends and the held
 gate's transmission gates close. Every pull and transmission gate reaches its
 switch gate through about 300 kOhm, so a switch gate moves with a time
-constant of about 30 ns (gswn) to 60 ns (gswp) whatever drives it, and 2 pF
-reservoirs on vswn and vswp keep those references still when a switch gate
-returns to them. Every node inside a series stack of the gates has a
+constant of about 30 ns (gswn) to 60 ns (gswp) whatever drives it. Every node inside a series stack of the gates has a
 restorer to the far rail, gated by the input of the device below it, so no
 node floats in any code (Design notes, section Operating point of the shipped
 netlist). An earlier mux held the off switch about 2 us longer than the
-force, through a starved delay, and hung its starved pulls and two more
-reservoirs on ntail and ptail; both were taken out (Design notes, sections
-Lingering holds taken out and Operating point of the shipped netlist).
+force, through a starved delay, hung its starved pulls on ntail and ptail,
+and had 2 pF reservoirs on vswn, vswp, ntail and ptail; all of these were
+taken out (Design notes, sections Lingering holds taken out, Operating point
+of the shipped netlist and Reservoirs taken out).
 
 The N-only and P-only requests are interlocked after the shifters. Each
 request needs its own line high and the other line low, so both lines high

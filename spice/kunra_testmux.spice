@@ -23,14 +23,6 @@ XMTP1 pull_w tgw_p vswn avdd sg13_hv_pmos w=2u l=0.4u ng=1
 XMTN2 pull_v tgv_n vswp avss sg13_hv_nmos w=2u l=0.45u ng=1
 XMTP2 pull_v tgv_p vswp avdd sg13_hv_pmos w=2u l=0.4u ng=1
 
-* reservoirs: on leaving a single-pair code a transmission gate returns a
-* switch gate from its rail onto its reference, and without them the gate
-* (about 0.2 pF on gswn, 0.4 pF on gswp) took 0.23 V off vswn at tt; with
-* 2 pF each, vswn stays within 25 mV below and 65 mV above its level and vswp
-* within 84 mV through every change of the testmux bench at tt
-XCRN vswn avss cap_cmim w=36u l=36u
-XCRP vswp avdd cap_cmim w=36u l=36u
-
 * every pull and transmission gate reaches a switch gate through about
 * 300 kOhm, so the gate moves with a time constant of about 30 ns (gswn) and
 * 60 ns (gswp) at tt, above the 10 ns of the 1:3 mirror's diode node: a gate

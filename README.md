@@ -36,7 +36,7 @@ stage follow.
 | kunra_summing | spice/kunra_summing.spice | degenerated PMOS top mirror (14/0.6, 9 kOhm) with self-biased cascodes, 38 uA NMOS bottom sources and cascodes |
 | kunra_output | spice/kunra_output.spice | NMOS common source at 100 uA, PMOS load, Cc = 1.2 pF cap_cmim, Rz about 4 kOhm rppd |
 | kunra_levelshift | spice/kunra_levelshift.spice | one hv latch shifter per mode line from dvdd to avdd, inactive while avdd ramps without dvdd and cleared when dvdd drops |
-| kunra_testmux | spice/kunra_testmux.spice | hv logic on avdd: transmission gates from vswn and vswp to the switch gates, hold and starved force pulls with break-before-make and interlock, copy cascode gates from ncc and pcc; every stack node has a restorer |
+| kunra_testmux | spice/kunra_testmux.spice | hv logic on avdd: transmission gates from vswn and vswp to the switch gates, hold and starved force pulls with break-before-make and interlock, copy cascode gates from ncc and pcc, about 300 kOhm ahead of each switch gate; every stack node has a restorer |
 | kunra_testreg | rtl/kunra_testreg.sv | three-bit serial shift register and one-hot mode register on dvdd; `make rtl` writes its transistor netlist from the kit's standard cells to build/rtl/kunra_testreg.spice |
 | kunra_core | spice/kunra.spice | the four analog blocks with the switch gates on vswn and vswp, and the sense ports, copy cascode gates and copy drains brought out, for the benches of the amplifier whose operating points do not yet converge on kunra_testcore |
 | kunra_testcore | spice/kunra.spice | the analog blocks with the level shifters and the test mux, the netlist that ships, with sense ports, copy drains and the register's mode lines brought out, for the top, the test-mode benches and the latch and shifted benches |
@@ -159,7 +159,13 @@ The kit must be installed under `$PDK_ROOT` (default /opt/pdk) with
 Netgen, OpenVAF, Icarus Verilog, Yosys (with read_slang), OpenROAD and
 signoff must be on the path, with OpenROAD-flow-scripts in `$FLOW_HOME`
 (default /opt/orfs/flow). The Python packages, the klayout module among them,
-are listed in requirements.txt.
+are listed in requirements.txt. `make sim` and `make test` first run `make
+setup` (scripts/setup.sh), which installs patch, rsync and Icarus Verilog from
+the distribution where they are missing and the packages of requirements.txt
+into the interpreter that make uses (`PYTHON`, by default the python3 on the
+path). `make sim` was run from a clean clone in a fresh virtual environment
+with an empty HOME and wrote the curves in doc/ in about 6 minutes; `make test`
+was run the same way as the CI run below.
 
 | Command | Action |
 |---|---|
@@ -169,8 +175,9 @@ are listed in requirements.txt.
 | `make logic` | the register's self-checking bench and reset test in Icarus |
 | `make flow` | the register through the stock OpenROAD flow, with slack at the slow and fast corners |
 | `make layout-png` | also writes doc/kunra_input_layout.png |
-| `make sim` | the benches of the datasheet curves at tt, then writes the PNGs in doc/ |
-| `make test` | pytest, then the layout and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make setup` | the distribution's tools and the Python packages that the other targets use |
+| `make sim` | setup, then the benches of the datasheet curves at tt, then writes the PNGs in doc/ |
+| `make test` | setup, then pytest, then the layout and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make datasheet` | the datasheet benches at four corners, then doc/datasheet_tables.rst and doc/model_tables.rst from them and the last signoff run |
 | `make crossings` | the short benches at the crossings of the ranges (doc/crossings.rst), outside CI |
 | `make model-records` | the follower's 12-bit settling and small-step settling from the model at four corners (doc/model.rst), outside CI |
