@@ -4,7 +4,7 @@ CORNERS_CROSSED := ss_cold_passives_fast,ss_hot_res_low,ff_hot_low_supply,ff_col
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all setup layout layout-png rtl logic flow model model-records modes-matrix offset-split datasheet sim crossings test pytest signoff pending clean
+.PHONY: all setup layout layout-png rtl logic flow model model-records modes-matrix gear-reruns offset-split datasheet sim crossings test pytest signoff pending clean
 
 all: test
 
@@ -39,6 +39,15 @@ model-records: layout rtl
 modes-matrix: layout rtl
 	signoff sim records/modes_matrix.toml matrix_low matrix_mid matrix_high \
 		--corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/matrix
+
+# the change of each modes deck with its largest switch peak, at ff_cold where the
+# peaks are largest, run again from a saved state with gear of the second order
+gear-reruns: layout rtl
+	signoff sim signoff/kunra.toml modes_low modes_mid modes_high --corner ff_cold -j 3 --out build/gear
+	for deck in modes_low modes_mid modes_high; do \
+		$(PYTHON) scripts/gear_rerun.py build/gear/spec/$$deck/ff_cold || exit 1; \
+	done > records/gear_reruns.txt
+	cat records/gear_reruns.txt
 
 # offset sigma of each device group alone, 200 samples at ss_cold, from the schematics
 offset-split:

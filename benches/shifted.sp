@@ -6,21 +6,13 @@
 Vdd avdd 0 {vdd}
 Iref avdd ibias 10u
 
-* amplifier wired as kunra_testcore in normal mode, both references shifted toward mid-supply
-* ahead of the mux, so the switch gates reach them through the shipped path
-Vdvdd dvdd 0 1.2
+* amplifier built from its blocks, both references shifted toward mid-supply
 xbias avdd 0 ibias ncas ntail pbias ptail pload vswnb vswpb ncc pcc pidle nstarve pstarve
 + kunra_bias
 Vshiftn vswn vswnb dc 0.05
 Vshiftp vswpb vswp dc 0.05
-xshift1 avdd 0 pidle 0 dvdd n_only_hv n_only_hv_b kunra_levelshift
-xshift2 avdd 0 pidle 0 dvdd p_only_hv p_only_hv_b kunra_levelshift
-xshift3 avdd 0 pidle 0 dvdd p_copy_hv p_copy_hv_b kunra_levelshift
-xshift4 avdd 0 pidle 0 dvdd n_copy_hv n_copy_hv_b kunra_levelshift
-xmux avdd 0 n_only_hv n_only_hv_b p_only_hv p_only_hv_b p_copy_hv p_copy_hv_b
-+ n_copy_hv n_copy_hv_b vswn vswp gswn gswp ncc pcc gcn gcp nstarve pstarve kunra_testmux
-xinput avdd 0 inp inn ibias pbias ntail ptail gswn gswp dn1 dn2 dp1 dp2
-+ sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp gcn gcp 0 avdd kunra_input
+xinput avdd 0 inp inn ibias pbias ntail ptail vswn vswp dn1 dn2 dp1 dp2
++ sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp 0 avdd 0 avdd kunra_input
 xsumming avdd 0 ibias ncas dn1 dn2 dp1 dp2 s1 kunra_summing
 xoutput avdd 0 s1 out pload kunra_output
 

@@ -4,7 +4,7 @@
 .csparam stop_time={stop}
 
 * gmin, integration, step limit and reference source as in the modes decks
-.options gmin=1e-11
+.options gmin=1e-11 maxord=1
 
 * avdd ramps up over the first microsecond and the reference over the second,
 * as in the modes decks

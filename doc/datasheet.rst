@@ -174,13 +174,14 @@ Not simulated
 -------------
 
 - The test mux in the switch gate path for most amplifier rows. The benches
-  of the amplifier other than latch and shifted (loop, cmsweep, dcgain,
-  offset, track, stage, copy, follower, method and the datasheet benches) use
+  of the amplifier other than latch (loop, cmsweep, dcgain, offset, track,
+  stage, shifted, copy, follower, method and the datasheet benches) use
   kunra_core, whose switch gates sit on vswn and vswp directly, because their
   operating points on the shipped netlist failed at ff_cold and in ss_cold
   draws. In normal mode the mux adds two transmission gates and 300 kOhm in
-  series with each switch gate, which carry no DC current. The latch and shifted benches, the top-level
-  benches (ramp, idd, powerup) and the test-mode benches include it.
+  series with each switch gate, which carry no DC current. The latch bench,
+  the top-level benches (ramp, idd, powerup) and the test-mode benches
+  include it.
 - Mismatch outside the offset and tracking benches (40 samples at ss_cold).
   The tail copies, the test mode and the datasheet benches run on the
   nominal models only.

@@ -667,7 +667,7 @@ three separate causes.
 
 Floating stack nodes. The mux and the shifters alone, with their reference
 lines from ideal sources, failed dynamic gmin stepping at ff_cold and
-converged at 27 C. In normal mode ten nodes inside the series stacks of the
+converged at 27 C. In normal mode twelve nodes inside the series stacks of the
 NAND and NOR gates sit between two devices that are both off, and at -20 C
 nothing but their leakage, about 1e-15 A, and the 1 TOhm of rshunt holds
 them. With 10 GOhm from each of those nodes to avss the same deck converged
@@ -715,10 +715,12 @@ those eight benches.
 
 The benches of the amplifier therefore stay on kunra_core, the analog blocks
 with the switch gates on vswn and vswp, with the logic bias branches and the
-restorers in place. The latch bench (release from a forced latched start) and
-the shifted bench (references moved inward) run on the shipped path: the
-latch bench converged at all four corners without the fallback, as did the
-shifted bench. The rest of the shipped path stays open in signoff/pending.
+restorers in place. The latch bench (release from a forced latched start)
+runs on the shipped path, because it converged at the four corners without
+the fallback. The shifted bench did too in that check, but in the next
+``.ci/run`` on a clean clone it lost its operating point at tt, so it went
+back to the blocks wired as kunra_core with the references shifted. The rest
+of the shipped path stays open in signoff/pending.
 
 A pin keeper on ibias (three long diode-connected NMOS to avss, about 50 pA at
 1 V) let the tt copy bench converge in one scratch run but left the others as

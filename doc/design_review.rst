@@ -297,12 +297,13 @@ The table lists those that the project has changed so far.
      - breaks a function
      - Restorers on every stack node of the mux and the shifters, and three
        bias lines of the logic apart from pbias, ntail and ptail (Design
-       notes, section Operating point of the shipped netlist). The latch and
-       shifted benches run on kunra_testcore in normal mode.
+       notes, section Operating point of the shipped netlist). The latch bench
+       runs on kunra_testcore in normal mode.
      - Open: loop, follower, step, copy, stage and method lost or spoiled
        points on kunra_testcore at one or more corners (``signoff sim`` at
-       the four corners), so they and the dc sweeps stay on kunra_core;
-       signoff/pending, row shipped_path.
+       the four corners), and the shifted bench at tt in a CI run, so they
+       and the dc sweeps stay on kunra_core; signoff/pending, row
+       shipped_path.
    * - F7
      - The test-mode rows held only with backward Euler and a clamp on the
        bench's reference; the clamp's current was never shown.

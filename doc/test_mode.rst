@@ -199,36 +199,77 @@ Verification
 
 The register is checked on its RTL by a self-checking bench and a reset test
 in Icarus (rows logic_bench and logic_reset), and at transistor level from
-its synthesised netlist by the testreg deck. The shifters and the mux are
-checked from kit cells on dvdd by the testmux deck. The whole circuit, with
-the register at transistor level, runs through the changes that move the
-analog in three modes decks, one per common-mode, and the testpin deck holds
-each copy against its tail unit with the pin at 0.5 V to 2.5 V.
+its synthesised netlist by the testreg deck, which also holds every mode line
+and tm_dout low with dvdd absent (row testreg_off). The shifters and the mux
+are checked from kit cells on dvdd by the testmux deck. The whole circuit,
+with the register at transistor level, runs through the changes that move
+the analog in three modes decks, one per common-mode, and the testpin deck
+holds each copy against its tail unit with the pin at 0.5 V to 2.5 V.
 
-=====================  =============================================================
-Row group              Holds at every corner
-=====================  =============================================================
-modes_switch_peak_*    each switch path at or below 1.1 Ib through every code change
-modes_switch_state_*   the smaller switch current at most 1 uA at the end of each code
-modes_idd_step_*       supply current 5 us after each change within 2 % of the code's
-                       settled value
-modes_dvdd_absent_*    supply current after dvdd drops in 001 within 2 % of normal
-modes_working_pair_*   the working pair at least 35 uA in 001 and 010 in their windows
-modes_starved_pair_*   the starved pair at most 1 uA in their windows
-modes_follow_*         follower error at most 12 mV at the end of each code in its window
-modes_atest_*          0.9 uA to 1.1 uA out of atest in 011, the same into it in 100,
-                       at most 1 nA in every other code
-testmux and shifter    rest without dvdd, dvdd drop, delays, static current,
-                       break-before-make, interlock, gate levels
-=====================  =============================================================
+The modes decks raise avdd over the first microsecond and the reference over
+the second, and the amplifier has settled by 6 us, when dvdd rises with
+tm_rst_n low (dvdd late). The switch paths are judged from 5 us on. The
+register is released at 9 us and the codes follow from 12 us, 10 us apart.
+After dvdd drops at 102 us, dvdd comes back at 112 us with tm_rst_n held
+high, so the register takes whatever code its flops find. The post-processing
+reads that code from the mode lines and judges the amplifier in the mode that
+the mux makes of it.
+
+=========================  =============================================================
+Row group                  Holds at every corner
+=========================  =============================================================
+modes_switch_peak_*        each switch path at or below 1.1 Ib from 1 us before dvdd
+                           arrives through every code change
+modes_switch_state_*       the smaller switch current at most 1 uA at the end of each code
+modes_idd_step_*           supply current 5 us after each change within 2 % of the code's
+                           settled value
+modes_dvdd_absent_*        supply current after dvdd drops in 001 within 2 % of normal
+modes_working_pair_*       the working pair at least 35 uA in 001 and 010 in their windows
+modes_starved_pair_*       the starved pair at most 1 uA in their windows
+modes_follow_*             follower error at most 12 mV at the end of each code in its window
+modes_atest_*              0.9 uA to 1.1 uA out of atest in 011, the same into it in 100,
+                           at most 1 nA in every other code
+modes_reset_high_peak_*    each switch path at or below 1.1 Ib while dvdd comes up with
+                           tm_rst_n high
+modes_reset_high_atest_*   atest within 0.1 uA of the copies that the register's lines
+                           call for, once dvdd is up with tm_rst_n high
+modes_clamp_*,             the clamp that stands for the reference source's compliance
+testmux_clamp,             carries at most 1 nA over the whole deck, start-up included
+testpin_clamp
+testmux and shifter        rest without dvdd, dvdd drop, delays, static current,
+                           break-before-make, interlock, gate levels
+=========================  =============================================================
 
 The figures of each run are in the datasheet, and signoff/pending lists what
 is not met. The test-mode decks start from zero supplies, run with gmin at
-1e-11 S and a 20 ns step limit, and model the bench's reference source with
-1 pF, 100 MOhm and a clamp diode to avdd (Design notes, section Simulator
-tolerances of the test-mode decks). The modes and testpin decks integrate
-with gear of the second order, and the testmux deck with backward Euler
-(Design notes, section CPU time of the test-mode decks).
+1e-11 S, backward Euler and a 20 ns step limit, and model the bench's
+reference source with 1 pF, 100 MOhm and a clamp diode to avdd (Design notes,
+sections Simulator tolerances of the test-mode decks and Lingering holds taken
+out). The clamp's current is a figure of every deck and stays near 0.03 nA.
+
+Reruns with gear of the second order
+------------------------------------
+
+The modes decks integrate with backward Euler, which damps. The change that
+holds each deck's largest switch peak was run again from a saved state with
+gear of the second order at 20 ns, 5 ns and 1 ns step limits, at ff_cold,
+where every deck has its largest peak. scripts/gear_rerun.py runs the deck as
+it is up to 0.2 us before the tester's first edge of that change, takes every
+node voltage there, and runs the change for 10 us from that state
+(``make gear-reruns``). The runs below used the run folders of ``signoff
+sim`` of the three decks at ff_cold in a scratch copy of the project with the
+netlist of this release (input stage extracted).
+
+===========  ====================  ================  =========  =========  =========
+Deck         Change                Backward Euler    20 ns      5 ns       1 ns
+===========  ====================  ================  =========  =========  =========
+modes_low    normal_to_p_only      10.836 uA         10.837 uA  10.837 uA  10.837 uA
+modes_mid    n_only_to_p_only      10.840 uA         10.839 uA  10.840 uA  10.840 uA
+modes_high   p_only_to_n_only      10.324 uA         10.325 uA  10.325 uA  10.325 uA
+===========  ====================  ================  =========  =========  =========
+
+The peaks agree within 1 nA, so the damping of backward Euler does not hide
+any part of them.
 
 Code matrix
 -----------
@@ -236,20 +277,11 @@ Code matrix
 The full matrix of code changes at transistor level is too long for CI.
 ``make modes-matrix`` runs records/modes_matrix.toml: one deck per
 common-mode (0.05 V, VDD/2, VDD-0.05 V) that loads the 56 ordered pairs of
-the eight codes in one sequence (kunra/stimulus.py, 610 us), then a reset and
-dvdd dropped, judged by the same rows as the modes benches. It was run once,
-at tt and ss_cold, before the last change to the bench tolerances (the 100
-MOhm across the reference source). At ss_cold each of the three decks
-stopped with "timestep too small" at ibias (at 193 us, 213 us and 313 us),
-and at tt none finished within signoff's 30-minute limit of that run, so the
-full matrix had no figures. The decks now allow 120 minutes and share the
-body of the modes decks (zero-supply start, clamp on the reference source).
-With those, ``signoff sim records/modes_matrix.toml matrix_low matrix_mid
-matrix_high --corner tt`` ran all three decks through every change in about
-95 minutes on a shared machine, and every matrix row was met at tt (input
-stage extracted): switch path at most 10.70 uA at 0.05 V and VDD/2 and
-10.36 uA at VDD-0.05 V, supply step at most 0.033 %, atest off at most
-1.7 pA. That run integrated with backward Euler. The matrix decks share the
-body of the modes decks and so now run with gear of the second order, and
-they have not been run again since, at tt or at ss_hot, ss_cold or ff_cold.
-The full matrix of codes does run on the RTL in the register bench.
+the eight codes in one sequence (kunra/stimulus.py, 622 us), then a reset,
+dvdd dropped and dvdd back with tm_rst_n high, judged by the same rows as the
+modes benches, with the copy codes judged at their worst visit. The last run,
+before the present decks, was at tt only (backward Euler, input stage
+extracted): every matrix row was met, with the switch path at most 10.70 uA.
+The matrix has not been run with the present decks, nor at ss_hot, ss_cold or
+ff_cold; signoff/pending keeps it open. The full matrix of codes does run on
+the RTL in the register bench.

@@ -94,28 +94,36 @@ def state_lines(folder, start):
     return lines
 
 
-def peak_change(folder):
-    """The change in whose window the deck's largest switch current lies."""
+def peak_change(folder, name=None):
+    """The named change, or the one in whose window the deck's largest switch current lies."""
     data = read_wrdata(folder / "modes.txt")
     time, iswn, iswp = require(data, "time", "iswn", "iswp")
     steps = changes(REDUCED)
     peak = np.maximum(np.abs(iswn), np.abs(iswp))
     peak[time < steps[0][2] - DVDD_LEAD] = 0
-    moment = time[int(np.argmax(peak))]
     starts = [start for start, *_ in REDUCED]
-    index = max(k for k, start in enumerate(starts) if start <= moment)
-    return starts[index] - AHEAD, DWELL, REDUCED[index][3], float(peak.max())
+    names = [change[3] for change in REDUCED]
+    if name is None:
+        moment = time[int(np.argmax(peak))]
+        index = max(k for k, start in enumerate(starts) if start <= moment)
+    elif name in names:
+        index = names.index(name)
+    else:
+        raise SystemExit(f"no change {name}; the changes are {', '.join(names)}")
+    window = (time >= starts[index]) & (time < starts[index] + DWELL)
+    return starts[index] - AHEAD, DWELL, names[index], float(peak[window].max())
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, help="signoff run folder of a modes deck, run through")
     parser.add_argument("--limits", default="20n,5n,1n")
+    parser.add_argument("--change", help="name of the change; by default the one with the peak")
     arguments = parser.parse_args()
     folder = arguments.folder.resolve()
     deck = (folder / "run.sp").read_text()
     text = body(deck)
-    start, length, name, peak = peak_change(folder)
+    start, length, name, peak = peak_change(folder, arguments.change)
     print(f"{folder.parent.name} {folder.name}: peak {peak * 1e6:.3f} uA in {name}, "
           f"state taken at {start * 1e6:g} us")
 

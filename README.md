@@ -39,7 +39,7 @@ stage follow.
 | kunra_testmux | spice/kunra_testmux.spice | hv logic on avdd: transmission gates from vswn and vswp to the switch gates, hold and starved force pulls with break-before-make and interlock, copy cascode gates from ncc and pcc, about 300 kOhm ahead of each switch gate; every stack node has a restorer |
 | kunra_testreg | rtl/kunra_testreg.sv | three-bit serial shift register and one-hot mode register on dvdd; `make rtl` writes its transistor netlist from the kit's standard cells to build/rtl/kunra_testreg.spice |
 | kunra_core | spice/kunra.spice | the four analog blocks with the switch gates on vswn and vswp, and the sense ports, copy cascode gates and copy drains brought out, for the benches of the amplifier whose operating points do not yet converge on kunra_testcore |
-| kunra_testcore | spice/kunra.spice | the analog blocks with the level shifters and the test mux, the netlist that ships, with sense ports, copy drains and the register's mode lines brought out, for the top, the test-mode benches and the latch and shifted benches |
+| kunra_testcore | spice/kunra.spice | the analog blocks with the level shifters and the test mux, the netlist that ships, with sense ports, copy drains and the register's mode lines brought out, for the top, the test-mode benches and the latch bench |
 | kunra | spice/kunra.spice | top level with the final port list: kunra_testcore with its sense ports on their rails and both copy drains on atest, and the test register |
 | model | model/kunra.va | Verilog-A model (doc/model.rst), compiled by OpenVAF with `make model` |
 
@@ -208,10 +208,10 @@ amplifier is measured with its loop broken at inn by a series source that
 carries vdd/2 - vcm and the AC stimulus, so the output sits at mid-supply and
 drives the real inverting input. Inputs come through 1 kOhm, the load is 2 pF,
 and supply current is read from a transient. Benches that read currents
-instance kunra_core with a 0 V source on each sense port. The latch and
-shifted benches run on kunra_testcore in normal mode (dvdd at 1.2 V, the mode
-lines at the register's reset levels), the netlist that ships; the other
-benches of the amplifier stay on kunra_core, because their operating points on
+instance kunra_core with a 0 V source on each sense port. The latch bench
+runs on kunra_testcore in normal mode (dvdd at 1.2 V, the mode lines at the
+register's reset levels), the netlist that ships; the other benches of the
+amplifier stay on kunra_core, because their operating points on
 kunra_testcore failed at ff_cold and in ss_cold draws (doc/design_notes.rst,
 and signoff/pending). Every bench that
 takes a figure from an operating point or a DC sweep also writes both switch
