@@ -649,6 +649,17 @@ times, and most of the rise is the modes decks on backward Euler; the 200
 offset samples, the stage bench's two added loop points and the five-level
 follower bench add about 7 CPU-minutes between them.
 
+The next release added the reset-high change to every modes deck (10 us more
+of each), the testpin deck on backward Euler, the model bench's run of the
+step bench, and the logic's bias lines and restorers in every deck that holds
+the mux. ``.ci/run`` on a clean clone in a fresh virtual environment printed
+319.4 CPU-minutes with the shifted bench on kunra_testcore (it lost its
+operating point at tt), and 350.6 CPU-minutes (about 54 minutes on eight cores)
+once that bench was back on the blocks. The modes decks on gear of the second
+order would take about a third of their time (modes_low at ff_cold ran
+through in a scratch copy), but two of the three still stop as dvdd falls or
+rises (signoff/pending, row test_mode_integration).
+
 Operating point of the shipped netlist
 --------------------------------------
 

@@ -341,8 +341,7 @@ The table lists those that the project has changed so far.
        current, each extracted from the blocks at every corner (Behavioural
        model, section First-stage poles).
      - Row model_phase_margin (at most 5 deg): 1.21 to 2.12 deg at the four
-       corners (``signoff sim`` of the model bench, before the move of the
-       logic onto bias lines of its own).
+       corners (``.ci/run`` on a clean clone of this release).
    * - F11
      - The model's slew limit came from a static sweep and reversed the
        asymmetry of the edges; the stated cause was wrong.
@@ -368,6 +367,6 @@ The table lists those that the project has changed so far.
        limits on the testmux and ramp benches, CPU time printed by
        ``.ci/run``.
      - ``.ci/run`` on a clean clone: 83.8 and 115.8 CPU-minutes in two runs
-       of the same work, so the budget is not met with margin; the finding
-       stays open in signoff/pending (Design notes, section CPU time of the
-       test-mode decks).
+       of that work, then 294.0 with the decks back on backward Euler and
+       350.6 in this release; the finding stays open in signoff/pending
+       (Design notes, section CPU time of the test-mode decks).

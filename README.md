@@ -75,7 +75,7 @@ inside the block.
 ## Results
 
 The figures below come from `signoff run signoff/kunra.toml` and
-`signoff run signoff/kunra_input.toml`, the runs that `make test` and CI make,
+`signoff run signoff/kunra_input.toml` in the last `.ci/run` on a clean clone,
 at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C)
 and ff_cold (3.6 V, -20 C). In signoff/kunra.toml the input stage is simulated
 from its extracted layout (capacitance only) and the bias, summing and output
@@ -92,10 +92,10 @@ Offset uses 200 mismatch samples at ss_cold (the locked rows take the first 40) 
 | GBW maximum over minimum, 0.05 V to VDD-0.05 V | at most 1.35 | 1.188 | tt | input stage extracted |
 | GBW maximum over minimum, stretch | at most 1.1 | 1.188 (missed) | tt | input stage extracted |
 | DC open-loop gain, 0.1 V to VDD-0.1 V | at least 65 dB | 89.2 dB | ss_hot | input stage extracted |
-| Offset sigma at 0.1 V, VDD/2, VDD-0.1 V, 40 samples | at most 3 mV | 1.45, 1.64, 1.90 mV | ss_cold | input stage extracted |
-| Offset sigma at 0.1 V, VDD/2, VDD-0.1 V, 200 samples (own rows) | at most 2.4 mV | 1.44, 1.66, 1.91 mV | ss_cold | input stage extracted |
-| Follower DC error, 0.15 V to VDD-0.15 V, 40 samples | at most 12 mV | 3.81 mV | ss_cold, sample 24 | input stage extracted |
-| Supply current, reference included | at most 350 uA | 247.4 uA | tt | input stage extracted |
+| Offset sigma at 0.1 V, VDD/2, VDD-0.1 V, 40 samples | at most 3 mV | 1.52, 1.58, 1.98 mV | ss_cold | input stage extracted |
+| Offset sigma at 0.1 V, VDD/2, VDD-0.1 V, 200 samples (own rows) | at most 2.4 mV | 1.44, 1.75, 2.10 mV | ss_cold | input stage extracted |
+| Follower DC error, 0.15 V to VDD-0.15 V, 40 samples | at most 12 mV | 4.53 mV | ss_cold, sample 11 | input stage extracted |
+| Supply current, reference included | at most 350 uA | 250.5 uA | tt | input stage extracted |
 | Follower error on the 200 us ramp | at most 12 mV | 1.33 mV at tt, 1.41 mV worst | ff_cold | input stage extracted |
 | Start-up after avdd ramps in 10 us | at most 20 us | 1.04 us | ss_cold | input stage extracted |
 | Input-stage gm maximum over minimum (review R2) | at most 1.35 | 1.214 | tt | extracted |
@@ -110,11 +110,16 @@ Offset uses 200 mismatch samples at ss_cold (the locked rows take the first 40) 
 | Test-pin current with both copies off | at most 1 nA | 6.2 pA | ss_hot | input stage extracted |
 | LU.b and wide-line spacing, project's own script | 0 violations | 0 | drawn GDS | layout |
 | DRC (kit deck) and LVS of kunra_input | 0 errors, match | 0, match | drawn GDS | layout |
-| Model GBW against the transistors, three common-modes | at most 10 % | 3.83 % | ss_hot | model against input stage extracted |
+| Model GBW against the transistors, three common-modes | at most 10 % | 2.53 % | ss_hot | model against input stage extracted |
+| Model phase margin against the transistors (own row, review F10) | at most 5 deg | 2.12 deg | ff_cold | model against input stage extracted |
+| Model slew rate against the transistors, each edge (own row, review F11) | at most 10 % | 3.30 % | ff_cold | model against input stage extracted |
 | Test register bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | Register flow: routing violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 39.1 ns, 0.146 ns | OpenROAD | routed register |
-| Switch path through every test-mode code change, 0.05 V and VDD/2 (own rows) | at most 11 uA | 10.84 uA | ff_cold | input stage extracted |
-| Switch path through every test-mode code change, VDD-0.05 V (own row) | at most 11 uA | 10.29 uA | ff_cold | input stage extracted |
+| Switch path through every test-mode code change from 1 us before dvdd arrives, 0.05 V and VDD/2 (own rows) | at most 11 uA | 10.84 uA | ff_cold | input stage extracted |
+| Switch path through every test-mode code change from 1 us before dvdd arrives, VDD-0.05 V (own row) | at most 11 uA | 10.32 uA | ff_cold | input stage extracted |
+| Switch path while dvdd comes up with tm_rst_n high (own rows, review F8) | at most 11 uA | 10.29 uA | ff_cold, VDD-0.05 V | input stage extracted |
+| Clamp on the bench's reference, every test-mode deck (own rows, review F7) | at most 1 nA | 0.048 nA | ss_hot | input stage extracted |
+| Mode lines and tm_dout with dvdd absent (own row, review F9) | at most 0.2 V | 0.014 V | ff_cold | register at transistor level |
 | Test-pin copy error, pin 0.5 V to 2.5 V, stretch | at most 5 % | 2.33 % | ff_cold | input stage extracted |
 
 Against the schematic of the input stage (`signoff sim signoff/kunra.toml loop
@@ -187,8 +192,9 @@ was run the same way as the CI run below.
 CI runs `.ci/run`, which installs the distribution's tools and the Python
 packages that it uses, runs `make test`, and ends by printing the CPU time
 that it used, which must stay under 100 CPU-minutes so that CI fits a machine
-with two cores. The last run on a clean clone took 294.0 CPU-minutes, so that
-budget is not met and stays on the pending list.
+with two cores. The last run on a clean clone, in a fresh virtual environment
+with an empty HOME, took 350.6 CPU-minutes, so that budget is not met and stays
+on the pending list.
 
 `signoff` is the project's sign-off tool and is required to run the tests. It
 supplies the models, corners, seeds and cells to every bench, judges each
