@@ -215,6 +215,12 @@ high, so the register takes whatever code its flops find. The post-processing
 reads that code from the mode lines and judges the amplifier in the mode that
 the mux makes of it.
 
+Before dvdd arrives nothing is judged. In the CI run of this release both
+switch paths reached 11.5 uA at tt about 2.3 us into the deck, while the
+reference rose and the amplifier started (modes_mid and testpin decks), which
+is above 1.1 Ib; no row holds the amplifier's own start-up. At tt the register
+came up from tm_rst_n high in code 001 (n_only high).
+
 =========================  =============================================================
 Row group                  Holds at every corner
 =========================  =============================================================
