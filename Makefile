@@ -4,7 +4,7 @@ CORNERS_CROSSED := ss_cold_passives_fast,ss_hot_res_low,ff_hot_low_supply,ff_col
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all setup layout layout-png rtl logic flow model model-records modes-matrix gear-reruns offset-split datasheet sim crossings test pytest signoff pending clean
+.PHONY: all setup layout layout-png rtl logic flow model model-records modes-matrix offset-split datasheet sim crossings test pytest signoff pending clean
 
 all: test
 
@@ -36,18 +36,12 @@ build/model/kunra.osdi: model/kunra.va
 model-records: layout rtl
 	signoff sim model/records.toml model_step --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model/records
 
+# every code change at transistor level, three decks at four corners; one core a
+# deck where the machine has them (MATRIX_JOBS=12), or fewer at a time
+MATRIX_JOBS ?= 4
 modes-matrix: layout rtl
 	signoff sim records/modes_matrix.toml matrix_low matrix_mid matrix_high \
-		--corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/matrix
-
-# the change of each modes deck with its largest switch peak, at ff_cold where the
-# peaks are largest, run again from a saved state with gear of the second order
-gear-reruns: layout rtl
-	signoff sim signoff/kunra.toml modes_low modes_mid modes_high --corner ff_cold -j 3 --out build/gear
-	for deck in modes_low modes_mid modes_high; do \
-		$(PYTHON) scripts/gear_rerun.py build/gear/spec/$$deck/ff_cold || exit 1; \
-	done > records/gear_reruns.txt
-	cat records/gear_reruns.txt
+		--corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j $(MATRIX_JOBS) --out build/matrix
 
 # offset sigma of each device group alone, 200 samples at ss_cold, from the schematics
 offset-split:
@@ -81,10 +75,15 @@ test: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff runs two benches at a time, as on the two-core machine that CI may land
+# on and for which its budget of 100 CPU-minutes is set: with more ngspice runs
+# at once on a larger machine each one takes more CPU time, up to 1.7 times
+# (design notes, section CPU time of CI)
+JOBS ?= 2
 signoff: layout rtl model
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		echo "signoff run -j $(JOBS) $$config"; \
+		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 pending:

@@ -14,7 +14,7 @@ Vmp avdd sense_mp 0
 Vtn sense_tn 0 0
 Vtp avdd sense_tp 0
 xdut avdd 0 ibias inp inn out sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp 0 avdd 0 avdd
-+ ncc pcc kunra_core
++ ncc pcc vswn vswp pidle nstarve pstarve kunra_core
 
 * loop broken at inn: ebrk holds out at mid-supply, vstim carries the ac
 Vcm cm 0 {vdd/2}

@@ -12,7 +12,7 @@ Vswp sense_swp 0 0
 Vtn sense_tn 0 0
 Vtp avdd sense_tp 0
 xdut avdd 0 ibias inp out out sense_swn sense_swp 0 avdd sense_tn sense_tp
-+ gcn gcp tcn tcp ncc pcc kunra_core
++ gcn gcp tcn tcp ncc pcc vswn vswp pidle nstarve pstarve kunra_core
 
 * copy cascode gates on their biases, or on their off rails as the mux will drive them
 Egn gcn 0 vol='on * v(ncc)'

@@ -9,7 +9,7 @@ Iref avdd ibias 10u
 * switch paths sensed, copies off
 Vswn avdd sense_swn 0
 Vswp sense_swp 0 0
-xdut avdd 0 ibias inp inn out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc kunra_core
+xdut avdd 0 ibias inp inn out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc vswn vswp pidle nstarve pstarve kunra_core
 
 * loop broken at inn: ebrk holds out at mid-supply, vstim carries the ac
 Vcm cm 0 {vdd/2}

@@ -1,10 +1,14 @@
 * kunra supply current at three input levels, from a transient
 .include spice/kunra.spice
 
-* supplies and reference
-Vdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Iref avdd ibias 10u
+* supplies ramp up from zero in the first microsecond and the reference in
+* two, as in the ramp bench, so the deck starts from the trivial operating point
+* of zero supplies: the shipped netlist has no operating point at full supply by
+* gmin or source stepping (design notes, section Operating point of the shipped
+* netlist); the first level is read from 15 us, long after the start-up
+Vdd avdd 0 PWL(0 0 1u {vdd})
+Vdvdd dvdd 0 PWL(0 0 1u {dvdd})
+Iref avdd ibias PWL(0 0 2u 10u)
 
 * test port, held in normal mode
 Ratest atest 0 1Meg

@@ -20,7 +20,7 @@ Vbrk out inn dc {0.05-vdd/2}
 Cload out 0 2p
 
 * n tail node held low at the start, so both switches conduct
-.ic v(xdut.xinput.tn)=0.1
+.ic v(xdut.xcore.xinput.tn)=0.1
 
 .control
 set wr_vecnames

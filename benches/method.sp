@@ -12,7 +12,7 @@ Rsrc src inp 1k
 Cload out 0 2p
 Vswn avdd sense_swn 0
 Vswp sense_swp 0 0
-xfollower avdd 0 ibias inp out out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc kunra_core
+xfollower avdd 0 ibias inp out out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc vswn vswp pidle nstarve pstarve kunra_core
 
 * broken loop, as in the loop bench
 Vcm cm 0 {vdd/2}
@@ -22,7 +22,7 @@ Cload2 out2 0 2p
 Vswn2 avdd sense_swn2 0
 Vswp2 sense_swp2 0 0
 xloop avdd 0 ibias2 inp2 inn2 out2 sense_swn2 sense_swp2 0 avdd 0 avdd 0 avdd 0 avdd ncc2 pcc2
-+ kunra_core
++ vswn2 vswp2 pidle2 nstarve2 pstarve2 kunra_core
 
 .control
 set wr_vecnames

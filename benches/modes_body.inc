@@ -2,14 +2,16 @@
 .include spice/kunra.spice
 .csparam stop_time={stop}
 
-* gmin ten times the default, a 20 ns step limit, and 1 pF with 100 MOhm on
-* the reference below: with these alone the decks still stopped at ff_cold, and
-* with the clamp below as well they ran through at every corner
-* backward Euler: with gear of the second order, which took about a third of
-* the cpu time, three of the twelve decks stopped where dvdd falls away and
-* the ramp bench where avdd rises (Design notes, section Lingering holds taken
-* out); a 50 ns or 100 ns step limit stopped the decks at ff_cold
-.options gmin=1e-11 maxord=1
+* gear of the second order (the configuration's method) with a truncation
+* tolerance of 1 instead of 7: with 7 or 3, with or without gmin ten times the
+* default or 1 pF with 100 MOhm on ibias, gear stopped with timestep too small
+* somewhere in the decks at ff_cold (0.12 us to 132.3 us in), naming ibias or
+* its clamp; with 1 the twelve decks ran through at the four corners, with gmin
+* at 1e-11 S and without it alike, so gmin stays at its default, and 1 pF with
+* 100 MOhm on ibias was not needed; a step limit of 100 ns instead of 20 ns ran
+* through as well, with the same switch peaks at ff_cold and about a sixth
+* fewer points (design notes, section Test-mode decks on gear)
+.options trtol=1
 
 * avdd ramps up over the first microsecond and the reference over the second,
 * as a reference made on the board from avdd would, so the deck starts from a
@@ -20,8 +22,6 @@ Iref avdd ibias PWL(0 0 1u 0 2u 10u)
 * the reference source on the bench cannot drive ibias above avdd, and the
 * diode stands for that compliance; its current is read through Vclamp and
 * must stay at leakage level
-Cibias ibias 0 1p
-Ribias avdd ibias 100Meg
 Vclamp ibias clamp 0
 Dclamp clamp avdd dclamp
 .model dclamp d
@@ -60,7 +60,7 @@ set wr_vecnames
 set wr_singlescale
 save src out dvdd Vdd#branch Vatest#branch Vswn#branch Vswp#branch Vmn#branch Vmp#branch
 + Vtn#branch Vtp#branch Vclamp#branch n_only p_only p_copy n_copy
-tran 10n $&stop_time 0 20n
+tran 10n $&stop_time 0 100n
 let idd = -i(Vdd)
 
 * atest current counted out of the pin
@@ -72,4 +72,6 @@ let ippair = 10 * i(Vtp) + i(Vmp) - iswp
 let iclamp = i(Vclamp)
 wrdata modes.txt idd iatest iswn iswp inpair ippair iclamp v(src) v(out) v(dvdd)
 + v(n_only) v(p_only) v(p_copy) v(n_copy)
+* cpu time and time points, for the budget of the test-mode decks
+rusage time tranpoints traniter
 .endc

@@ -14,7 +14,7 @@ Rsrc src inp 1k noisy=0
 Cload out 0 2p
 Vswn avdd sense_swn 0
 Vswp sense_swp 0 0
-xdut avdd 0 ibias inp out out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc kunra_core
+xdut avdd 0 ibias inp out out sense_swn sense_swp 0 avdd 0 avdd 0 avdd 0 avdd ncc pcc vswn vswp pidle nstarve pstarve kunra_core
 
 .control
 set wr_vecnames

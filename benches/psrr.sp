@@ -14,7 +14,7 @@ Cload out 0 2p
 Vswn avdd sense_swn 0
 Vswp sense_swp avss 0
 xdut avdd avss ibias inp inn out sense_swn sense_swp avss avdd avss avdd avss avdd avss avdd
-+ ncc pcc kunra_core
++ ncc pcc vswn vswp pidle nstarve pstarve kunra_core
 
 .control
 set wr_vecnames

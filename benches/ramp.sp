@@ -2,10 +2,10 @@
 .include spice/kunra.spice
 
 * supplies ramp up from zero in the first microsecond and the reference in
-* two, so the deck starts from a trivial operating point: with the reservoirs
-* and the delayed hold of the test mux the operating point at full supply
-* failed at tt and ss_hot; the follower has settled long before the input
-* ramp starts at 10 us
+* two, so the deck starts from a trivial operating point: the shipped netlist
+* has no operating point at full supply by gmin or source stepping (design
+* notes, section Operating point of the shipped netlist); the follower has
+* settled long before the input ramp starts at 10 us
 Vdd avdd 0 PWL(0 0 1u {vdd})
 Vdvdd dvdd 0 PWL(0 0 1u {dvdd})
 Iref avdd ibias PWL(0 0 2u 10u)

@@ -3,8 +3,10 @@
 .include spice/kunra.spice
 .csparam stop_time={stop}
 
-* gmin, integration, step limit and reference source as in the modes decks
-.options gmin=1e-11 maxord=1
+* integration, truncation tolerance, step limit and reference source as in the
+* modes decks; without trtol=1 gear was not tried here, and with it the deck ran
+* through at the four corners with gmin ten times the default and without it
+.options trtol=1
 
 * avdd ramps up over the first microsecond and the reference over the second,
 * as in the modes decks
@@ -13,8 +15,6 @@ Iref avdd ibias PWL(0 0 1u 0 2u 10u)
 * the reference source on the bench cannot drive ibias above avdd, and the
 * diode stands for that compliance; its current is read through Vclamp and
 * must stay at leakage level
-Cibias ibias 0 1p
-Ribias avdd ibias 100Meg
 Vclamp ibias clamp 0
 Dclamp clamp avdd dclamp
 .model dclamp d
@@ -54,7 +54,7 @@ Vpin atest 0 PWL(0 0 1u 1.5 15u 1.5 15.1u 0.5 18u 0.5 18.1u 1.0 21u 1.0 21.1u 1.
 set wr_vecnames
 set wr_singlescale
 save Vpin#branch Vtn#branch Vtp#branch Vswn#branch Vswp#branch Vclamp#branch atest
-tran 10n $&stop_time 0 20n
+tran 10n $&stop_time 0 100n
 
 * pin current counted out of the pin
 let ipin = i(Vpin)
@@ -64,5 +64,7 @@ let iswn = i(Vswn)
 let iswp = i(Vswp)
 let iclamp = i(Vclamp)
 wrdata testpin.txt ipin itn itp iswn iswp iclamp v(atest)
+* cpu time and time points, for the budget of the test-mode decks
+rusage time tranpoints traniter
 .endc
 .end

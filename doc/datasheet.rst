@@ -14,17 +14,18 @@ Block diagram
 
 ::
 
-   ibias ──► kunra_bias ── nbias ncas ntail ptail pbias pload, vswn vswp, ncc pcc
-                  │
-                  ▼
-             kunra_testmux ── gswn gswp gcn gcp ──┐
-                  ▲                               ▼
-   inp, inn ─────────────────────────────► kunra_input ─ dn dp ─► kunra_summing ─ s1 ─► kunra_output ──► out
-                  │                        pairs, tails, switch,   folded cascode       CS, Cc, Rz
-                  │                        tail copies ─ tcn tcp ─► atest
-             kunra_levelshift x4 (avdd)
-                  ▲
-             kunra_testreg (dvdd) ◄── tm_rst_n tm_clk tm_din tm_upd ──► tm_dout
+    ibias ──► kunra_bias ── nbias ncas ntail ptail pbias pload, vswn vswp, ncc pcc
+                   │                 ▲
+                   ▼                 │ holds and forces on vswn and vswp
+              kunra_testmux ─────────┘
+                   ▲     └── gcn gcp ──────────────┐
+                   │                               ▼
+    inp, inn ─────────────────────────────► kunra_input ─ dn dp ─► kunra_summing ─ s1 ─► kunra_output ──► out
+                   │                        pairs, tails, switch,   folded cascode       CS, Cc, Rz
+                   │                        tail copies ─ tcn tcp ─► atest
+              kunra_levelshift x4 (avdd)
+                   ▲
+              kunra_testreg (dvdd) ◄── tm_rst_n tm_clk tm_din tm_upd ──► tm_dout
 
 The input stage has complementary N and P pairs. Near either rail a current
 switch steers the tail current of the pair that is running out of headroom
@@ -157,9 +158,11 @@ tester procedure are in the Test mode description.
 =====  ==============  ===========================================================
 Code   Mode            Analog action
 =====  ==============  ===========================================================
-000    normal          switch gates on vswn and vswp, copies off, atest open
-001    N pair only     P pair starved, N switch off (common-mode 1.5 V and above)
-010    P pair only     N pair starved, P switch off (common-mode 1.6 V and below)
+000    normal          no pull on vswn or vswp, copies off, atest open
+001    N pair only     vswn held at avss (N switch off), vswp forced low: P pair starved
+                       (common-mode 1.5 V and above)
+010    P pair only     vswp held at avdd (P switch off), vswn forced high: N pair starved
+                       (common-mode 1.6 V and below)
 011    P tail copy     one tenth of the P tail out of atest
 100    N tail copy     one tenth of the N tail into atest
 101    normal          reserved
@@ -173,15 +176,18 @@ supply current, the follower output or the atest current.
 Not simulated
 -------------
 
-- The test mux in the switch gate path for most amplifier rows. The benches
-  of the amplifier other than latch (loop, cmsweep, dcgain, offset, track,
-  stage, shifted, copy, follower, method and the datasheet benches) use
-  kunra_core, whose switch gates sit on vswn and vswp directly, because their
-  operating points on the shipped netlist failed at ff_cold and in ss_cold
-  draws. In normal mode the mux adds two transmission gates and 300 kOhm in
-  series with each switch gate, which carry no DC current. The latch bench,
-  the top-level benches (ramp, idd, powerup) and the test-mode benches
-  include it.
+- The shifters and the test mux in normal mode for most amplifier rows. The
+  benches of the amplifier other than latch (loop, cmsweep, dcgain, offset,
+  track, stage, shifted, copy, follower, method and the datasheet benches)
+  run on kunra_core, the analog netlist of normal mode, because with the
+  shifters and the mux beside it gmin and source stepping move the logic
+  nodes, the pulls conduct on the way, and the operating point failed at tt
+  and ss_cold where kunra_core converges. The mux acts on vswn and vswp
+  themselves, so in normal mode the product differs from kunra_core only by
+  four off pulls on those two references; their leakage is at most 1 nA at
+  every corner (row testmux_pull_leak). The latch bench, the top-level benches
+  (ramp, idd, powerup) and the test-mode benches include the shifters and the
+  mux.
 - Mismatch outside the offset and tracking benches (40 samples at ss_cold).
   The tail copies, the test mode and the datasheet benches run on the
   nominal models only.

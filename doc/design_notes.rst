@@ -802,3 +802,188 @@ P tail node discharged. MO1 sank about 155 uA on the falling edge with s1
 within 0.1 V of rest, and MO2 carried 82 to 90 uA on the rising edge, so the
 output stage set neither rate. The model now takes one limit for each edge
 from the transistor step bench (Behavioural model, section Slew).
+
+Test mux on the references
+--------------------------
+
+The mux of the earlier releases reached each switch gate through two
+transmission gates and about 300 kOhm, and pulled the isolated gate. That
+path decided whether ngspice found the operating point of the shipped netlist
+(section Operating point of the shipped netlist), and it made kunra_core, on
+which the amplifier rows run, differ from the product by a series path in the
+switch gates. The mux now acts on vswn and vswp themselves, which stay wired
+to their switch gates in every mode (Test mode, section Test mux). Each
+reference is fed by a current source on one side and capped by its
+eleven-unit replica on the other, so a pull never carries more than about
+1.1 Ib. Each mux below was run with ``signoff sim`` (input stage extracted,
+the other blocks on their schematics) in the testmux deck and the three modes
+decks; the switch peak is the largest current of either switch path over
+every change of the modes sequence, against at most 11 uA.
+
+A. Holds as plain switches (hold_n 2/4 NMOS from vswn to avss, hold_p 4/2
+PMOS from avdd to vswp) switched in about a nanosecond, each released through
+a starved pull of about 60 nA, forces of one tail unit on vswp and two on
+vswn, and the request devices of each force at the rail side of its stack.
+The testmux deck at tt held vswn at 67 mV in 001 and vswp 59 mV below avdd in
+010, against at most 50 mV (row testmux_gate_levels); the holds became 3/2 and
+6/1, and the levels 21.7 mV and 19.7 mV at tt, at most 31.7 mV at the four
+corners.
+
+B. Mux A with the stronger holds. In the modes decks at ff_cold the switch
+peak read 12.62 uA at 0.05 V (010 to 001, 10 ns after the change), 12.65 uA
+with 1 pF and 100 MOhm on ibias, and 11.45 uA at VDD-0.05 V (001 to 010, 10 ns
+after). A hold switched in a nanosecond moved its reference by up to 3 V at
+once, from the forced level to the rail, and the gate-drain charge of MSWN or
+MSWP kicked the diode node of the 1:3 mirror. Leaving 010 at 0.05 V also read
+10.95 uA at the instant the force ended: with the request device at the rail
+side, its restorer pulled the stack node below the unit to avss while vswn was
+still forced high, and the unit then conducted backwards out of vswn.
+
+C. Each hold gate driven both ways through starved devices of about 60 nA,
+so the hold's current grows and fades over a few hundred nanoseconds, and the
+request device of each force beside its unit, so a force ends at the device
+next to the reference. The switch peaks were 10.53, 10.38, 10.41 and 10.71 uA
+at 0.05 V (tt, ss_hot, ss_cold, ff_cold), 10.53, 10.39, 10.41 and 10.71 uA at
+VDD/2 and 10.14, 10.13, 10.16 and 10.14 uA at VDD-0.05 V, and every other
+modes row held but one: at VDD/2, ff_cold, the supply current 5 us after 010
+to 001 was 6.07 % off its settled value (at most 2 %). The testmux deck at
+ff_cold showed why: hp_b rose on 60 nA through the 2.5 V over which the hold
+still carries far more than Ib, so vswp began to move 3.2 us after the change,
+the n force started at 3.9 us and vswp reached its forced level at 6.4 us.
+
+D. Mux C with a diode-connected device of 1/100 of the hold beside each
+starved release, switched in with it. The diode takes the hold gate quickly
+through that range and fades as the hold nears Ib, where the starved device
+takes over. At ff_cold 010 to 001 then settled 3.5 us after the change. The
+forces waited for detectors that count a hold as off (hn below about 0.8 V,
+hp_b within about 0.9 V of avdd), so on entry a force started while its hold
+was still at its own threshold, and the hold-then-force order read -20 ns and
+-79 ns at tt and -96 ns and -167 ns at ff_cold.
+
+E. Mux D with a second pair of detectors at about half avdd (n_on, p_on_b),
+which the forces wait for on entry, while the opposite force still waits for
+the low detector of the hold it meets (n_held, p_free). This is the mux that
+ships. Every testmux row held at the four corners (order at least 0.12 ns,
+interlock at least 23.4 ns, gate levels at most 31.7 mV, mux supply current
+at most 1.22 nA, pull leakage at most 0.029 nA). The modes and testpin rows
+and the full run are given under Test-mode decks on gear and in the datasheet.
+
+The levels reached: vswp is forced to 0.32 V to 0.45 V in 001 and vswn to
+0.28 V to 0.37 V below avdd in 010 (testmux deck, four corners), short of the
+rail as planned, with the starved pair's current at most 0.002 uA in every
+window.
+
+Shifter NOR restorer
+--------------------
+
+The restorer of the stack node in each shifter NOR was gated by the input of
+the PMOS on the output side (b), so while a was low and b high, which the
+latch allows only during a switch, it drew current from avdd through the
+rail-side PMOS. It is now gated by a, the input of the rail-side PMOS, like
+every restorer of the mux. The shifters' static current read 84.7 nA at tt
+and at most 88.4 nA at the four corners in the testmux deck, against at most
+200 nA.
+
+Test-mode decks on gear
+-----------------------
+
+The modes, testpin and testmux decks ran with backward Euler, gmin at
+1e-11 S, a 20 ns step limit and 1 pF with 100 MOhm on ibias (section
+Simulator tolerances of the test-mode decks). Each was tried again with the
+mux of this release on gear of the second order, the configuration's method,
+without those settings, and a setting came back only where a recorded run
+stopped without it. Every run below is ``signoff sim`` (input stage extracted)
+of the deck named, or a scratch copy of its run folder under ``ngspice -b``
+where the table says so; each stop was "timestep too small" naming ibias or the
+clamp diode on it.
+
+=====================================================  ==============================================
+Deck, corner and settings (mux of the run)             Result
+=====================================================  ==============================================
+testmux, tt: no gmin, no 1 pF/100 MOhm (A)             stopped at 132.7 us, as dvdd fell
+testmux, tt and ff_cold: gmin (A)                      ran through
+testmux, tt and ff_cold: 1 pF/100 MOhm, no gmin (A)    ran through at tt, stopped at 132.8 us at
+                                                       ff_cold
+testmux, tt and ff_cold: no gmin, no clamp (A)         ran through at tt, stopped at 108.9 us at
+                                                       ff_cold
+modes, ff_cold: no gmin, no 1 pF/100 MOhm (B)          0.05 V stopped at 24.9 us, VDD-0.05 V at
+                                                       35.7 us
+modes, ff_cold: gmin (B)                               0.05 V and VDD-0.05 V ran through, VDD/2
+                                                       stopped at 62.7 us
+modes, ff_cold: gmin, 1 pF/100 MOhm (B)                0.05 V ran through, VDD/2 and VDD-0.05 V
+                                                       stopped at 132.3 us (dvdd rising with
+                                                       tm_rst_n high)
+testmux, tt and ff_cold: gmin (C)                      stopped at 103.3 us and 109.0 us
+testmux, tt and ff_cold: gmin, 1 pF/100 MOhm (C)       stopped at 20.4 us and 111.6 us
+testmux, tt and ff_cold: gmin, 1 pF (C)                ran through at tt, stopped at 28.9 us at
+                                                       ff_cold
+testmux, tt and ff_cold: gmin, trtol=1 (C)             ran through
+modes, tt and ff_cold: gmin (C)                        at tt 0.05 V and VDD-0.05 V ran through,
+                                                       VDD/2 stopped at 73.3 us; at ff_cold
+                                                       stopped at 73.4, 122.8 and 2.3 us
+modes, tt and ff_cold: gmin, trtol=1 (C)               ran through, 22,500 to 23,200 points
+modes, ff_cold: gmin, trtol=3 (C)                      VDD/2 stopped at 12.7 us
+modes, ff_cold: gmin, trtol=1, 100 ns step (C)         ran through, 24,200 to 24,600 points
+                                                       against 28,500 to 28,700 with 20 ns
+modes, ff_cold: gmin, trtol=1, reltol=1e-3, 100 ns     VDD/2 stopped at 2.3 us
+modes, ff_cold: gmin, trtol=3, 100 ns (C)              VDD/2 stopped at 0.12 us
+modes VDD/2, ff_cold, scratch copies (D), 100 ns:      stopped at 12.7 us (trtol 7, 1 pF), 23.4 us
+                                                       (1 pF, no gmin), 53.4 us (trtol 3, 1 pF),
+                                                       12.7 us (a 1 nA floor on the reference),
+                                                       0.16 us (trapezoidal), 13.9 us (trtol 1,
+                                                       chgtol 1e-13); trtol 1 ran through
+                                                       (25,300 points), and so did trtol 1 with
+                                                       KLU, in the same time
+modes, four corners: gmin, trtol=1, 100 ns (E)         ran through (signoff run), 23,200 to 25,300
+                                                       points, every row met
+modes, four corners: gmin, trtol=2, 100 ns (E)         VDD-0.05 V stopped at tt at 24.9 us
+modes, testmux, testpin, four corners: trtol=1, no     ran through, with the same switch peaks and
+gmin, 100 ns (200 ns for testmux) (E)                  the clamp at 0.003 nA to 0.021 nA
+=====================================================  ==============================================
+
+Scratch copies of the VDD/2 deck at ff_cold cut at 40 us (mux D, gmin,
+trtol 7) stopped at 13.8 us; removing the hold's diode, driving the holds in a
+nanosecond, or putting 200 fF on nstarve and pstarve each let that copy
+through, while 1 pF there, ordinary detectors or a stronger latch sink did
+not, and the same deck run with ``.tran`` in place of the control section ran
+through. No single element decides it: as with the earlier mux, the stops sit
+where a slow ramp meets a high-gain node, and a small change anywhere moves
+them. The decks now run gear with trtol=1, the only setting that every run took
+through, and nothing else of the earlier settings: gmin stays at its default
+and the 1 pF with 100 MOhm on ibias is gone from every deck. The clamp stays,
+with its rows. The step limit is 100 ns in the modes and testpin decks and
+200 ns in the testmux deck.
+
+CPU time of CI
+--------------
+
+A clean clone took 185.7 CPU-minutes in ``.ci/run`` with the earlier mux, and
+350.6 in another run of nearly the same work, against at most 100 for a
+machine with two cores. With this mux, gear of the second order on every
+test-mode deck and the step limits above, ``signoff run signoff/kunra.toml``
+on this machine (eight cores, eight benches at a time, the modes decks among
+the last) took 112.3 CPU-minutes, with the model bench stopped early by a
+missing Python package. Its modes decks took 73.8 of them, 335 s to 392 s
+each for 23,200 to 25,300 time points, the testmux decks 6.3 and the testpin
+decks 4.7.
+
+Each time point of a modes deck evaluates about 650 devices, of which 336 are
+in the register and 114 transistors in the mux (150 in the earlier mux). About half
+of the points fall in the half microsecond of each register load (70 to 150
+points on each tm_clk edge, 250 on the update edge), a quarter in the first
+microseconds of each change as the mux's ramps cross its detectors, and the
+rest in the start-up, the dvdd events and between changes. trtol=1 costs
+about a quarter more points than trtol=2 (18,700 to 20,400 points in the
+decks at 0.05 V and VDD/2), which stopped the deck at VDD-0.05 V, tt, at
+24.9 us.
+
+The CPU time of one ngspice run depends on how many others share the
+machine: the first 40 us of the VDD/2 modes deck at ff_cold took 160 s beside
+three other runs and 94 s beside one (scratch copies under ``ngspice -b``).
+A machine with two cores runs two benches at a time, so ``make test`` now
+runs ``signoff run`` with ``-j 2`` (JOBS in the Makefile), and the budget is
+measured that way on this machine with nothing else running.
+
+The CPU time that ``.ci/run`` printed on a clean clone with these settings is in
+the README (section Running); signoff/pending keeps the budget open until a
+run has shown it met.

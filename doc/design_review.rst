@@ -370,3 +370,69 @@ The table lists those that the project has changed so far.
        of that work, then 294.0 with the decks back on backward Euler and
        350.6 in this release; the finding stays open in signoff/pending
        (Design notes, section CPU time of the test-mode decks).
+
+Review of the test mux on the references
+----------------------------------------
+
+A review of the plan for the test mux on the references, with scratch runs
+outside the project, reported four findings (R17 to R20). The runs named here
+are this project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - A pull limited at a few Ib does not slow the reference: with pulls of
+       12 to 20 tail units the switch peaks were 11.1 uA to 12.4 uA.
+     - blocks an own row
+     - Holds strong (at least 1.2 Ib), forces of one tail unit on vswp and two
+       on vswn, just above the branch's spare current; each hold gate driven
+       both ways through starved devices, since a hold switched in a
+       nanosecond gave 12.62 uA at 0.05 V, ff_cold (Design notes, section Test
+       mux on the references, mux B).
+     - Rows modes_switch_peak_low, _mid and _high (modes decks at the four
+       corners, every change of the sequence, 001 to 010 and 010 to 001 at
+       VDD/2, 000 to 001 at VDD-0.05 V and 000 to 010 at 0.05 V among them):
+       largest 10.53, 10.38, 10.41 and 10.71 uA at 0.05 V (tt, ss_hot,
+       ss_cold, ff_cold), 10.53, 10.39, 10.41 and 10.71 uA at VDD/2 and
+       10.10, 10.11, 10.12 and 10.14 uA at VDD-0.05 V (``signoff sim`` of the
+       decks as they ship, input stage extracted).
+   * - R18
+     - Leaving 010 at the top rail turned both switches on: vswp came back in
+       60 ns while vswn was still high (11.53 uA at ss_cold).
+     - blocks an own row
+     - The hold ends only once the forced reference is sensed back within
+       about 0.3 V of its normal level, and through a starved turn-off, so
+       the held reference walks back over a few hundred nanoseconds.
+     - Modes decks at the four corners and three common-modes with 010 to
+       000, 010 to 001 and a reset from 010 (same figures); row
+       testmux_order holds the sensed end of each hold (the forced reference
+       back before the hold counts as off: 467 ns to 579 ns at the four
+       corners, testmux deck).
+   * - R19
+     - With the shifters and pull stacks in normal mode, gmin and source
+       stepping failed where kunra_core converges.
+     - breaks a function
+     - The amplifier benches stay on kunra_core, which is kunra_testcore less
+       the shifters and the mux; the mux's pulls act on vswn and vswp, so in
+       normal mode the product differs only by four off devices; every bench
+       of the whole top starts from zero supplies.
+     - Row testmux_pull_leak (leakage of the four pulls into the references in
+       normal mode, at most 1 nA at every corner): 0.016 nA to 0.028 nA. The
+       idd bench now ramps its supplies from zero as the ramp bench does; the
+       ramp, idd, power-up and test-mode decks run the shipped netlist at the
+       four corners.
+   * - R20
+     - The CPU budget was not built from the work.
+     - blocks a landing
+     - Gear of the second order on every test-mode deck, a 100 ns step limit,
+       the smaller mux, amplifier benches on kunra_core; CPU time, time
+       points and devices of each deck recorded.
+     - CPU time printed by ``.ci/run`` on a clean clone (README, section
+       Running; Design notes, section CPU time of CI).

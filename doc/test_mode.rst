@@ -14,9 +14,11 @@ Codes
 =====  ==============  ===========================================================
 Code   Mode            Analog action
 =====  ==============  ===========================================================
-000    normal          switch gates on vswn and vswp, copies off, atest open
-001    N pair only     MSWP gate to avss (P pair starved), MSWN gate to avss
-010    P pair only     MSWN gate to avdd, MSWP gate to avdd
+000    normal          no pull on vswn or vswp, copies off, atest open
+001    N pair only     vswn held at avss (MSWN off), vswp forced low (MSWP on, P pair
+                       starved)
+010    P pair only     vswp held at avdd (MSWP off), vswn forced high (MSWN on, N pair
+                       starved)
 011    P tail copy     MTPC through its cascode to atest
 100    N tail copy     MTNC through its cascode to atest
 101    normal          reserved
@@ -106,39 +108,75 @@ stack node of each NOR holds that node while both of its PMOS are off.
 Test mux
 --------
 
-kunra_testmux is static hv logic on avdd. Each single-pair code first opens
-the transmission gates between the switch gates and their references, then
-turns on a hold pull on the switch that must turn off, and last a force pull
-on the switch that must carry the whole tail. The force pulls are starved to
-about 0.15 of a tail unit by a device on nstarve or pstarve, two bias lines
-of kunra_bias at the current density of ntail and ptail that feed nothing
-else, so the forced gate and the tail node behind it move over a few
-microseconds, and the charge of the tail node never lifts the switch path past
-1.1 Ib. On leaving a single-pair code the force is released first and the
-forced gate's transmission gates close, and then the hold ends and the held
-gate's transmission gates close. Every pull and transmission gate reaches its
-switch gate through about 300 kOhm, so a switch gate moves with a time
-constant of about 30 ns (gswn) to 60 ns (gswp) whatever drives it. Every node inside a series stack of the gates has a
-restorer to the far rail, gated by the input of the device below it, so no
-node floats in any code (Design notes, section Operating point of the shipped
-netlist). An earlier mux held the off switch about 2 us longer than the
-force, through a starved delay, hung its starved pulls on ntail and ptail,
-and had 2 pF reservoirs on vswn, vswp, ntail and ptail; all of these were
-taken out (Design notes, sections Lingering holds taken out, Operating point
-of the shipped netlist and Reservoirs taken out).
+kunra_testmux is static hv logic on avdd that acts on the two switch
+references, vswn and vswp, which stay wired to their switch gates in every
+mode: no transmission gate, resistor or reservoir sits between a reference and
+its gates. Four pulls act on the two references.
+
+==============  =======================================  =======================================
+Code            vswn                                     vswp
+==============  =======================================  =======================================
+000, 011, 100   no pull (leakage)                        no pull (leakage)
+001 (N only)    hold to avss: MSWN off                   force toward avss: MSWP on
+010 (P only)    force toward avdd: MSWN on               hold to avdd: MSWP off
+==============  =======================================  =======================================
+
+Each reference is fed by a current source on one side and capped by its
+eleven-unit replica on the other (kunra_bias), so a pull never carries more
+than about 1.1 Ib, and what moves the node is the pull's current less the
+branch's spare current. A hold must win over its branch outright, so it is a
+device that carries well over 1.2 Ib with its gate at the rail (3/2 NMOS on
+vswn, 6/1 PMOS on vswp) and holds its reference within about 30 mV of the rail.
+A force is one tail unit on vswp and two on vswn, just above the spare current
+of the branch, so the forced reference walks over one to three microseconds
+and stops short of its rail (vswp at 0.32 V to 0.45 V in 001, vswn 0.28 V to
+0.37 V below avdd in 010), which still turns its switch fully on inside the
+code's window.
+
+The order of each single-pair code is hold, then force; on leaving, the force
+is released first, and the hold ends only once the forced reference is back.
+Each hold has a state node (ln, lp_b) set by its request and reset by a
+sink of one tail unit once the request is gone; while the state is set, a
+sense device on the forced reference (a 1/6 PMOS on vswp, a 1/16 NMOS on
+vswn) fights that sink, so the state holds until the reference is within
+about 0.3 V of its normal level and then snaps off and draws nothing. The hold
+gate follows its state through starved devices of about 60 nA both ways, with
+a diode of 1/100 of the hold that takes the gate quickly through the range
+where the hold carries far more than Ib. The hold's current thus grows and
+fades over a few hundred nanoseconds and the held reference walks back; a
+hold switched in a nanosecond kicked the switch path to 12.6 uA through the
+gate-drain charge of MSWN (Design notes, section Test mux on the references).
+Each force waits for its own hold to pass about half avdd (n_on, p_on_b).
 
 The N-only and P-only requests are interlocked after the shifters. Each
 request needs its own line high and the other line low, so both lines high
-is normal mode. On each switch gate, a pull of one code starts only once the
-opposite pull of the other code has ended (the P hold waits for the N force
-on gswp, the P force for the N hold on gswn, and the other way round). The
-two holds may overlap, because both turn their switches off. A mode register
-that powers up with both bits set, or a shifter that rises faster than
-another falls, therefore never connects avdd to avss through the mux.
+is normal mode. On each reference a pull of one code starts only once the
+opposite pull of the other code has ended: a hold is set only while the other
+request, and so the force on its reference, is off, and a force waits for a
+detector that counts the hold on its reference as off (hn below about 0.8 V,
+hp_b within about 0.9 V of avdd). The two holds may overlap, because both
+turn their switches off. A mode register that powers up with both bits set,
+or a shifter that rises faster than another falls, therefore never sets two
+opposite pulls on one reference.
+
+Every node inside a series stack of the mux and the shifters has a restorer
+to the far rail, gated by the input of the device on its rail side, so no node
+floats in any code and the restorer is off whenever that device conducts. The
+mux has 114 transistors against 150 in the mux of the earlier releases.
 
 In the copy codes the mux drives gcp from pcc or gcn from ncc through a
-transmission gate instead of its off rail, with the same break-before-make
-order.
+transmission gate instead of its off rail, with a break-before-make order.
+
+kunra_testcore is kunra_core with the shifters and the mux beside it and the
+four pulls on its two reference nodes, so in normal mode it is the analog
+netlist of kunra_core and four off devices. The amplifier rows run on
+kunra_core, because with the shifters and the mux in normal mode gmin and
+source stepping still failed where kunra_core converges (design review, R19);
+row testmux_pull_leak holds the leakage of the four pulls into the references
+in normal mode at every corner, at most 1 nA. The netlist that ships runs
+whole in the ramp, idd and power-up benches and the test-mode decks, which
+start from zero supplies, and in the latch bench, which starts from a forced
+latched state at full supply.
 
 Tail copies
 -----------
@@ -209,17 +247,18 @@ holds each copy against its tail unit with the pin at 0.5 V to 2.5 V.
 The modes decks raise avdd over the first microsecond and the reference over
 the second, and the amplifier has settled by 6 us, when dvdd rises with
 tm_rst_n low (dvdd late). The switch paths are judged from 5 us on. The
-register is released at 9 us and the codes follow from 12 us, 10 us apart.
-After dvdd drops at 102 us, dvdd comes back at 112 us with tm_rst_n held
-high, so the register takes whatever code its flops find. The post-processing
-reads that code from the mode lines and judges the amplifier in the mode that
-the mux makes of it.
+register is released at 9 us and the codes follow from 12 us, 10 us apart:
+000 to 001, 001 to 010, 010 to 001, 001 to 000, 000 to 010, 010 to 000,
+000 to 010 again, a reset from 010, 000 to 011, 011 to 100 and 100 to 001
+(kunra/stimulus.py). That takes in the cases of the design review (R17, R18)
+at every common-mode: 001 to 010 and back, 000 to 001, 000 to 010, and 010 to
+000, 010 to 001 and a reset from 010. After dvdd drops at 122 us, dvdd comes
+back at 132 us with tm_rst_n held high, so the register takes whatever code
+its flops find. The post-processing reads that code from the mode lines and
+judges the amplifier in the mode that the mux makes of it.
 
-Before dvdd arrives nothing is judged. In the CI run of this release both
-switch paths reached 11.5 uA at tt about 2.3 us into the deck, while the
-reference rose and the amplifier started (modes_mid and testpin decks), which
-is above 1.1 Ib; no row holds the amplifier's own start-up. At tt the register
-came up from tm_rst_n high in code 001 (n_only high).
+Before dvdd arrives nothing is judged, and no row holds the amplifier's own
+start-up.
 
 =========================  =============================================================
 Row group                  Holds at every corner
@@ -243,39 +282,17 @@ modes_clamp_*,             the clamp that stands for the reference source's comp
 testmux_clamp,             carries at most 1 nA over the whole deck, start-up included
 testpin_clamp
 testmux and shifter        rest without dvdd, dvdd drop, delays, static current,
-                           break-before-make, interlock, gate levels
+                           order of holds and forces, interlock, reference and copy gate
+                           levels, leakage of the pulls in normal mode
 =========================  =============================================================
 
 The figures of each run are in the datasheet, and signoff/pending lists what
-is not met. The test-mode decks start from zero supplies, run with gmin at
-1e-11 S, backward Euler and a 20 ns step limit, and model the bench's
-reference source with 1 pF, 100 MOhm and a clamp diode to avdd (Design notes,
-sections Simulator tolerances of the test-mode decks and Lingering holds taken
-out). The clamp's current is a figure of every deck and stays near 0.03 nA.
-
-Reruns with gear of the second order
-------------------------------------
-
-The modes decks integrate with backward Euler, which damps. The change that
-holds each deck's largest switch peak was run again from a saved state with
-gear of the second order at 20 ns, 5 ns and 1 ns step limits, at ff_cold,
-where every deck has its largest peak. scripts/gear_rerun.py runs the deck as
-it is up to 0.2 us before the tester's first edge of that change, takes every
-node voltage there, and runs the change for 10 us from that state
-(``make gear-reruns``). The runs below used the run folders of ``signoff
-sim`` of the three decks at ff_cold in a scratch copy of the project with the
-netlist of this release (input stage extracted).
-
-===========  ====================  ================  =========  =========  =========
-Deck         Change                Backward Euler    20 ns      5 ns       1 ns
-===========  ====================  ================  =========  =========  =========
-modes_low    normal_to_p_only      10.836 uA         10.837 uA  10.837 uA  10.837 uA
-modes_mid    n_only_to_p_only      10.840 uA         10.839 uA  10.840 uA  10.840 uA
-modes_high   p_only_to_n_only      10.324 uA         10.325 uA  10.325 uA  10.325 uA
-===========  ====================  ================  =========  =========  =========
-
-The peaks agree within 1 nA, so the damping of backward Euler does not hide
-any part of them.
+is not met. The test-mode decks (modes, testpin, testmux) start from zero
+supplies and integrate with gear of the second order, with a truncation
+tolerance (trtol) of 1 and a 100 ns step limit (200 ns in the testmux deck); the bench's
+reference source is ideal, with a clamp diode to avdd that stands for its
+compliance (Design notes, section Test-mode decks on gear). The clamp's
+current is a figure of every deck and stays below 0.03 nA.
 
 Code matrix
 -----------

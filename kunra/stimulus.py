@@ -26,16 +26,18 @@ NAMES = {"000": "normal", "001": "n_only", "010": "p_only", "011": "p_copy", "10
 REDUCED = [
     (DVDD_LATE, "dvdd_up", "000", "dvdd_late"),
     (FIRST_LOAD, "load", "001", "normal_to_n_only"),
-    (FIRST_LOAD + 10e-6, "load", "000", "n_only_to_normal"),
-    (FIRST_LOAD + 20e-6, "load", "010", "normal_to_p_only"),
-    (FIRST_LOAD + 30e-6, "load", "001", "p_only_to_n_only"),
-    (FIRST_LOAD + 40e-6, "load", "010", "n_only_to_p_only"),
-    (FIRST_LOAD + 50e-6, "reset", "000", "reset_from_p_only"),
-    (FIRST_LOAD + 60e-6, "load", "011", "normal_to_p_copy"),
-    (FIRST_LOAD + 70e-6, "load", "100", "p_copy_to_n_copy"),
-    (FIRST_LOAD + 80e-6, "load", "001", "n_copy_to_n_only"),
-    (FIRST_LOAD + 90e-6, "dvdd_down", "000", "dvdd_absent"),
-    (FIRST_LOAD + 100e-6, "dvdd_up_reset_high", "random", "dvdd_reset_high"),
+    (FIRST_LOAD + 10e-6, "load", "010", "n_only_to_p_only"),
+    (FIRST_LOAD + 20e-6, "load", "001", "p_only_to_n_only"),
+    (FIRST_LOAD + 30e-6, "load", "000", "n_only_to_normal"),
+    (FIRST_LOAD + 40e-6, "load", "010", "normal_to_p_only"),
+    (FIRST_LOAD + 50e-6, "load", "000", "p_only_to_normal"),
+    (FIRST_LOAD + 60e-6, "load", "010", "again_normal_to_p_only"),
+    (FIRST_LOAD + 70e-6, "reset", "000", "reset_from_p_only"),
+    (FIRST_LOAD + 80e-6, "load", "011", "normal_to_p_copy"),
+    (FIRST_LOAD + 90e-6, "load", "100", "p_copy_to_n_copy"),
+    (FIRST_LOAD + 100e-6, "load", "001", "n_copy_to_n_only"),
+    (FIRST_LOAD + 110e-6, "dvdd_down", "000", "dvdd_absent"),
+    (FIRST_LOAD + 120e-6, "dvdd_up_reset_high", "random", "dvdd_reset_high"),
 ]
 
 

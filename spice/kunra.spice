@@ -12,33 +12,34 @@ xcore avdd avss ibias inp inn out avdd avss avss avdd avss avdd atest atest
 + n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b kunra_testcore
 .ends kunra
 
-* analog blocks with the level shifters and test mux: the netlist that ships, for the top,
-* the test-mode benches and the latch bench
+* the netlist that ships, for the top, the test-mode decks and the latch bench:
+* kunra_core with the level shifters and the test mux beside it, the mux's four
+* pulls on the two switch references, so in normal mode it is kunra_core and
+* four off devices
 .subckt kunra_testcore avdd avss ibias inp inn out
 + sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp tcn tcp
 + n_only n_only_b p_only p_only_b p_copy p_copy_b n_copy n_copy_b
-xbias avdd avss ibias ncas ntail pbias ptail pload vswn vswp ncc pcc pidle nstarve pstarve
-+ kunra_bias
+xcore avdd avss ibias inp inn out sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp
++ gcn gcp tcn tcp ncc pcc vswn vswp pidle nstarve pstarve kunra_core
 
-* mode lines from dvdd to avdd, then the mux between the references and the core
+* mode lines from dvdd to avdd, then the mux on the references and the copy cascode gates
 xshift1 avdd avss pidle n_only n_only_b n_only_hv n_only_hv_b kunra_levelshift
 xshift2 avdd avss pidle p_only p_only_b p_only_hv p_only_hv_b kunra_levelshift
 xshift3 avdd avss pidle p_copy p_copy_b p_copy_hv p_copy_hv_b kunra_levelshift
 xshift4 avdd avss pidle n_copy n_copy_b n_copy_hv n_copy_hv_b kunra_levelshift
 xmux avdd avss n_only_hv n_only_hv_b p_only_hv p_only_hv_b p_copy_hv p_copy_hv_b
-+ n_copy_hv n_copy_hv_b vswn vswp gswn gswp ncc pcc gcn gcp nstarve pstarve kunra_testmux
-
-xinput avdd avss inp inn ibias pbias ntail ptail gswn gswp dn1 dn2 dp1 dp2
-+ sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp gcn gcp tcn tcp kunra_input
-xsumming avdd avss ibias ncas dn1 dn2 dp1 dp2 s1 kunra_summing
-xoutput avdd avss s1 out pload kunra_output
++ n_copy_hv n_copy_hv_b vswn vswp ncc pcc gcn gcp nstarve pstarve kunra_testmux
 .ends kunra_testcore
 
-* analog blocks alone, switch gates on their references, for the benches of the
-* amplifier: their operating points on kunra_testcore failed at ff_cold and in
-* ss_cold draws (design notes, section Operating point of the shipped netlist)
+* analog blocks alone, the netlist of normal mode, for the benches of the
+* amplifier: with the shifters and the mux beside it, gmin and source stepping
+* move the logic nodes and the pulls conduct on the way, and the operating point
+* failed at tt and ss_cold where this netlist converges (design notes, section
+* Operating point of the shipped netlist)
+* the references and the logic bias lines are ports, for the mux in kunra_testcore
 .subckt kunra_core avdd avss ibias inp inn out
 + sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp gcn gcp tcn tcp ncc pcc
++ vswn vswp pidle nstarve pstarve
 xbias avdd avss ibias ncas ntail pbias ptail pload vswn vswp ncc pcc pidle nstarve pstarve
 + kunra_bias
 xinput avdd avss inp inn ibias pbias ntail ptail vswn vswp dn1 dn2 dp1 dp2

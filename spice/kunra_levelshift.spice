@@ -42,11 +42,12 @@ XW3 out avss cparasitic c=5f
 XW4 out_b avss cparasitic c=5f
 .ends kunra_levelshift
 
-* the stack node has a restorer to avss, as the gates of the mux have
+* the stack node has a restorer to avss, as the gates of the mux have, gated by
+* the input of the rail-side pmos, so it conducts only while XMP1 is off
 .subckt kunra_levelshift_nor y a b avdd avss
 XMP1 x a avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 XMP2 y b x avdd sg13_hv_pmos w=1u l=0.4u ng=1
 XMN1 y a avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN2 y b avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMR x b avss avss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMR x a avss avss sg13_hv_nmos w=0.3u l=0.45u ng=1
 .ends kunra_levelshift_nor

@@ -17,10 +17,11 @@ stage follow.
 
 ```
  ibias ──► kunra_bias ── nbias ncas ntail ptail pbias pload, vswn vswp, ncc pcc
-                │
-                ▼
-           kunra_testmux ── gswn gswp gcn gcp ──┐
-                ▲                               ▼
+                │                 ▲
+                ▼                 │ holds and forces on vswn and vswp
+           kunra_testmux ─────────┘
+                ▲     └── gcn gcp ──────────────┐
+                │                               ▼
  inp, inn ─────────────────────────────► kunra_input ─ dn dp ─► kunra_summing ─ s1 ─► kunra_output ──► out
                 │                        pairs, tails, switch,   folded cascode       CS, Cc, Rz
                 │                        tail copies ─ tcn tcp ─► atest
@@ -36,10 +37,10 @@ stage follow.
 | kunra_summing | spice/kunra_summing.spice | degenerated PMOS top mirror (14/0.6, 9 kOhm) with self-biased cascodes, 38 uA NMOS bottom sources and cascodes |
 | kunra_output | spice/kunra_output.spice | NMOS common source at 100 uA, PMOS load, Cc = 1.2 pF cap_cmim, Rz about 4 kOhm rppd |
 | kunra_levelshift | spice/kunra_levelshift.spice | one hv latch shifter per mode line from dvdd to avdd, inactive while avdd ramps without dvdd and cleared when dvdd drops |
-| kunra_testmux | spice/kunra_testmux.spice | hv logic on avdd: transmission gates from vswn and vswp to the switch gates, hold and starved force pulls with break-before-make and interlock, copy cascode gates from ncc and pcc, about 300 kOhm ahead of each switch gate; every stack node has a restorer |
+| kunra_testmux | spice/kunra_testmux.spice | hv logic on avdd: a strong hold and a weak force (one or two tail units) on each switch reference, vswn and vswp, with nothing between a reference and its gates; hold then force, force released first, hold ended through a starved turn-off once the forced reference is back, interlock between the codes; copy cascode gates from ncc and pcc; every stack node has a restorer |
 | kunra_testreg | rtl/kunra_testreg.sv | three-bit serial shift register and one-hot mode register on dvdd; `make rtl` writes its transistor netlist from the kit's standard cells to build/rtl/kunra_testreg.spice |
-| kunra_core | spice/kunra.spice | the four analog blocks with the switch gates on vswn and vswp, and the sense ports, copy cascode gates and copy drains brought out, for the benches of the amplifier whose operating points do not yet converge on kunra_testcore |
-| kunra_testcore | spice/kunra.spice | the analog blocks with the level shifters and the test mux, the netlist that ships, with sense ports, copy drains and the register's mode lines brought out, for the top, the test-mode benches and the latch bench |
+| kunra_core | spice/kunra.spice | the four analog blocks, the analog netlist of normal mode, with the sense ports, copy cascode gates, copy drains, switch references and logic bias lines brought out, for the benches of the amplifier |
+| kunra_testcore | spice/kunra.spice | kunra_core with the level shifters and the test mux beside it, the mux's pulls on vswn and vswp: the netlist that ships, for the top, the test-mode benches and the latch bench; in normal mode it is kunra_core and four off devices |
 | kunra | spice/kunra.spice | top level with the final port list: kunra_testcore with its sense ports on their rails and both copy drains on atest, and the test register |
 | model | model/kunra.va | Verilog-A model (doc/model.rst), compiled by OpenVAF with `make model` |
 
@@ -70,7 +71,7 @@ inside the block.
 | sense_tn, sense_tp | sources of unit 0 of the N and P tails | avss, avdd |
 | gcn, gcp | gates of the copy cascodes, which switch the copies | driven by kunra_testmux inside kunra_testcore |
 | tcn, tcp | drains of the copy cascodes | atest |
-| vswn, vswp | switch gates | driven by kunra_testmux inside kunra_testcore |
+| vswn, vswp | switch gates | the references of kunra_bias, with the holds and forces of kunra_testmux on them inside kunra_testcore |
 
 ## Results
 
@@ -115,10 +116,11 @@ Offset uses 200 mismatch samples at ss_cold (the locked rows take the first 40) 
 | Model slew rate against the transistors, each edge (own row, review F11) | at most 10 % | 3.30 % | ff_cold | model against input stage extracted |
 | Test register bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | Register flow: routing violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 39.1 ns, 0.146 ns | OpenROAD | routed register |
-| Switch path through every test-mode code change from 1 us before dvdd arrives, 0.05 V and VDD/2 (own rows) | at most 11 uA | 10.84 uA | ff_cold | input stage extracted |
-| Switch path through every test-mode code change from 1 us before dvdd arrives, VDD-0.05 V (own row) | at most 11 uA | 10.32 uA | ff_cold | input stage extracted |
-| Switch path while dvdd comes up with tm_rst_n high (own rows, review F8) | at most 11 uA | 10.29 uA | ff_cold, VDD-0.05 V | input stage extracted |
-| Clamp on the bench's reference, every test-mode deck (own rows, review F7) | at most 1 nA | 0.048 nA | ss_hot | input stage extracted |
+| Switch path through every test-mode code change from 1 us before dvdd arrives, 0.05 V and VDD/2 (own rows) | at most 11 uA | 10.71 uA | ff_cold | input stage extracted |
+| Switch path through every test-mode code change from 1 us before dvdd arrives, VDD-0.05 V (own row) | at most 11 uA | 10.14 uA | ff_cold | input stage extracted |
+| Switch path while dvdd comes up with tm_rst_n high (own rows, review F8) | at most 11 uA | 10.14 uA | ff_cold, VDD-0.05 V | input stage extracted |
+| Clamp on the bench's reference, every test-mode deck (own rows, review F7) | at most 1 nA | 0.021 nA | ss_hot | input stage extracted |
+| Leakage of the four mux pulls into vswn and vswp in normal mode (own row, review R19) | at most 1 nA | 0.028 nA | ss_hot | schematic |
 | Mode lines and tm_dout with dvdd absent (own row, review F9) | at most 0.2 V | 0.014 V | ff_cold | register at transistor level |
 | Test-pin copy error, pin 0.5 V to 2.5 V, stretch | at most 5 % | 2.33 % | ff_cold | input stage extracted |
 
@@ -133,9 +135,9 @@ figure at VDD-0.1 V sits within the spread of a 40-sample estimate of the
 limit.
 
 The rows that are not met are listed in signoff/pending, which CI prints.
-The test-mode decks start from zero supplies and run with simulator settings
-and a clamp on the bench's reference source of their own (Design notes,
-section Simulator tolerances of the test-mode decks). doc/datasheet.rst gives
+The test-mode decks start from zero supplies and run on gear of the second
+order with a truncation tolerance of their own and a clamp on the bench's
+reference source (Design notes, section Test-mode decks on gear). doc/datasheet.rst gives
 every figure at every corner. doc/crossings.rst holds the runs at the
 crossings of the ranges, outside CI.
 
@@ -214,12 +216,16 @@ amplifier is measured with its loop broken at inn by a series source that
 carries vdd/2 - vcm and the AC stimulus, so the output sits at mid-supply and
 drives the real inverting input. Inputs come through 1 kOhm, the load is 2 pF,
 and supply current is read from a transient. Benches that read currents
-instance kunra_core with a 0 V source on each sense port. The latch bench
-runs on kunra_testcore in normal mode (dvdd at 1.2 V, the mode lines at the
-register's reset levels), the netlist that ships; the other benches of the
-amplifier stay on kunra_core, because their operating points on
-kunra_testcore failed at ff_cold and in ss_cold draws (doc/design_notes.rst,
-and signoff/pending). Every bench that
+instance kunra_core with a 0 V source on each sense port. The benches of the
+amplifier run on kunra_core, the analog netlist of normal mode, which differs
+from what ships only by the four off pulls of the test mux on vswn and vswp,
+whose leakage row testmux_pull_leak holds at every corner: with the shifters
+and the mux in the netlist, gmin and source stepping move the logic nodes and
+the pulls conduct on the way, and the operating point failed at tt and
+ss_cold where kunra_core converges (design review, R19). The netlist that
+ships runs whole in the ramp, idd and power-up benches and the test-mode
+decks, which start from zero supplies, and in the latch bench (normal mode,
+dvdd at 1.2 V, the mode lines at the register's reset levels). Every bench that
 takes a figure from an operating point or a DC sweep also writes both switch
 currents at each of its points and prints the largest of the smaller one as
 switch_state_ua, and the simulator runs with `rshunt=1e12`, which lets every
@@ -255,7 +261,7 @@ extracted from its layout.
 | logic | failures of the register's self-checking bench and unknown outputs after reset, Icarus (command bench, rtl/logic.py) |
 | flow | routing violations and worst setup and hold slack of the register through the stock OpenROAD flow (command bench, flow/flow.py) |
 | testreg | the register at transistor level loading 001 and 100, with dvdd absent |
-| testmux | level shifters and mux from kit cells on dvdd: rest without dvdd, delays, static current, break-before-make, interlock, gate levels in every code |
+| testmux | level shifters and mux from kit cells on dvdd, the pulls reaching the references through 0 V sources: rest without dvdd, delays, static current, order of holds and forces, interlock, reference and copy gate levels in every code, leakage of the pulls in normal mode |
 | modes_low, modes_mid, modes_high | the register at transistor level through the changes that move the analog, one deck per common-mode (kunra/stimulus.py types out the tester sequence) |
 | testpin | each tail copy at atest against its tail unit, pin 0.5 V to 2.5 V, register acting |
 
