@@ -302,9 +302,25 @@ The full matrix of code changes at transistor level is too long for CI.
 common-mode (0.05 V, VDD/2, VDD-0.05 V) that loads the 56 ordered pairs of
 the eight codes in one sequence (kunra/stimulus.py, 622 us), then a reset,
 dvdd dropped and dvdd back with tm_rst_n high, judged by the same rows as the
-modes benches, with the copy codes judged at their worst visit. The last run,
-before the present decks, was at tt only (backward Euler, input stage
-extracted): every matrix row was met, with the switch path at most 10.70 uA.
-The matrix has not been run with the present decks, nor at ss_hot, ss_cold or
-ff_cold; signoff/pending keeps it open. The full matrix of codes does run on
-the RTL in the register bench.
+modes benches, with the copy codes judged at their worst visit.
+
+It ran with this mux at the four corners (``make modes-matrix MATRIX_JOBS=8``,
+input stage extracted, gear with trtol=1 and, at that time, gmin at 1e-11 S;
+records/modes_matrix_table.md). Each deck had 110,000 to 119,000 time points
+and took 1,280 s to 1,370 s of CPU time four at a time, or 2,290 s to 2,390 s
+eight at a time. 36 of the 39 rows were met. The switch paths stayed at or
+below 10.95 uA through every change (ff_cold, 0.05 V and VDD/2, 10 ns after
+010 to 100, as the N copy's cascode gate rises beside the N tail that MSWN
+carries) and at or below 10.14 uA at VDD-0.05 V. The supply current 5 us
+after each change was within 0.02 % of its settled value at tt, ss_hot and
+ss_cold, but not at ff_cold: there the register came up in 010 when dvdd
+returned with tm_rst_n high, and 5 us after dvdd began to rise the supply
+current was still 5.40 %, 5.38 % and 6.54 % off at 0.05 V, VDD/2 and
+VDD-0.05 V (at most 2 %). Entering 010 at ff_cold takes about 4.5 us: hp_b
+falls through the dead range of the hold on 60 nA, the P force waits for hp_b
+to pass half avdd, 2.6 us after the change, and vswn then walks for about 2 us
+(testmux deck at ff_cold); the same entry by a load settles within 5 us, and
+dvdd's own rise adds about 1 us before the register's lines move. A force that
+waits only until the hold carries a few Ib, and a faster hold turn-on, are the
+next changes; signoff/pending keeps the row open. The full matrix of codes
+also runs on the RTL in the register bench.
