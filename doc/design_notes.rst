@@ -984,6 +984,12 @@ A machine with two cores runs two benches at a time, so ``make test`` now
 runs ``signoff run`` with ``-j 2`` (JOBS in the Makefile), and the budget is
 measured that way on this machine with nothing else running.
 
-The CPU time that ``.ci/run`` printed on a clean clone with these settings is in
-the README (section Running); signoff/pending keeps the budget open until a
-run has shown it met.
+``.ci/run`` on a clean clone of this release, in a fresh virtual environment
+with an empty HOME and nothing else on the machine, passed and printed 104.8
+CPU-minutes (53.7 minutes). The twelve modes decks took 63.4 of them (260 s to
+372 s each, ngspice's own analysis time), the testmux decks 4.5 and the testpin
+decks 3.4, and the amplifier benches, the model, the logic, the flow, pytest,
+the layout and the input-stage configuration the other 33.5. The budget is
+missed by 4.8 CPU-minutes, and signoff/pending keeps it open. The modes decks
+carry the trtol=1 that every one of them needs to run through: with trtol=2
+they had about a quarter fewer points, and one of them stopped.

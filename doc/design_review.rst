@@ -195,14 +195,13 @@ Review of the revised plan
      - blocks the test-mode rows
      - Full matrix on the RTL in Icarus, reduced changes at transistor level.
      - The logic bench runs every code, the reserved ones included, on the
-       RTL. The modes decks run eleven changes at transistor level in about
-       4 CPU-minutes each at every corner with gear of the second order
-       (15.6 CPU-minutes at tt with backward Euler, Design notes, section
-       CPU time of the test-mode decks). ``make modes-matrix`` runs all
-       56 code-to-code changes at transistor level. Its first run stopped
-       or ran out of time; after the changes to the test-mode decks it ran
-       through at tt with every row met, with backward Euler, and it has not
-       been run since (Test mode description, section Code matrix).
+       RTL. The modes decks run thirteen changes at transistor level at every
+       corner with gear of the second order, in 5.6 to 6.5 CPU-minutes each
+       with eight benches at a time (Design notes, section CPU time of CI).
+       ``make modes-matrix`` runs all 56 code-to-code changes at transistor
+       level; with the mux on the references it ran at the four corners with
+       36 of its 39 rows met, the three misses at ff_cold after dvdd returns
+       with tm_rst_n high (Test mode description, section Code matrix).
    * - R10
      - Rows on idd within 2 % of normal cannot hold when a switch is forced,
        and each single-pair code works only inside a common-mode window.
@@ -368,8 +367,10 @@ The table lists those that the project has changed so far.
        ``.ci/run``.
      - ``.ci/run`` on a clean clone: 83.8 and 115.8 CPU-minutes in two runs
        of that work, then 294.0 with the decks back on backward Euler and
-       350.6 in this release; the finding stays open in signoff/pending
-       (Design notes, section CPU time of the test-mode decks).
+       350.6 in the release before, and 104.8 with the mux on the references,
+       every test-mode deck on gear and signoff two benches at a time (R20);
+       the finding stays open in signoff/pending (Design notes, section CPU
+       time of CI).
 
 Review of the test mux on the references
 ----------------------------------------
@@ -434,5 +435,6 @@ are this project's.
      - Gear of the second order on every test-mode deck, a 100 ns step limit,
        the smaller mux, amplifier benches on kunra_core; CPU time, time
        points and devices of each deck recorded.
-     - CPU time printed by ``.ci/run`` on a clean clone (README, section
-       Running; Design notes, section CPU time of CI).
+     - ``.ci/run`` on a clean clone printed 104.8 CPU-minutes, 63.4 of them
+       in the twelve modes decks, against at most 100; open in signoff/pending
+       (Design notes, section CPU time of CI).
