@@ -832,12 +832,16 @@ corners.
 B. Mux A with the stronger holds. In the modes decks at ff_cold the switch
 peak read 12.62 uA at 0.05 V (010 to 001, 10 ns after the change), 12.65 uA
 with 1 pF and 100 MOhm on ibias, and 11.45 uA at VDD-0.05 V (001 to 010, 10 ns
-after). A hold switched in a nanosecond moved its reference by up to 3 V at
-once, from the forced level to the rail, and the gate-drain charge of MSWN or
-MSWP kicked the diode node of the 1:3 mirror. Leaving 010 at 0.05 V also read
-10.95 uA at the instant the force ended: with the request device at the rail
-side, its restorer pulled the stack node below the unit to avss while vswn was
-still forced high, and the unit then conducted backwards out of vswn.
+after). Both peaks came within 10 ns of a hold switched in a nanosecond, which
+moved its reference by up to 3 V at once, from the forced level to the rail;
+by their timing they are the gate-drain charge of MSWN or MSWP kicking the
+diode node of the 1:3 mirror, as in section Switch path in a single-pair
+change, though no node was probed. Leaving 010 at 0.05 V also read 10.95 uA
+at the instant the force ended. By a reading of the netlist, with the request
+device at the rail side its restorer pulled the stack node below the unit to
+avss while vswn was still forced high, so the unit could conduct backwards out
+of vswn; with the request device moved beside the unit (mux C) that instant
+read 10.53 uA at tt and 10.71 uA at ff_cold.
 
 C. Each hold gate driven both ways through starved devices of about 60 nA,
 so the hold's current grows and fades over a few hundred nanoseconds, and the
@@ -925,23 +929,25 @@ modes, tt and ff_cold: gmin, trtol=1 (C)               ran through, 22,500 to 23
 modes, ff_cold: gmin, trtol=3 (C)                      VDD/2 stopped at 12.7 us
 modes, ff_cold: gmin, trtol=1, 100 ns step (C)         ran through, 24,200 to 24,600 points
                                                        against 28,500 to 28,700 with 20 ns
-modes, ff_cold: gmin, trtol=1, reltol=1e-3, 100 ns     VDD/2 stopped at 2.3 us
+modes, ff_cold: gmin, trtol 1, reltol 1e-3, 100ns (C)  VDD/2 stopped at 2.3 us
 modes, ff_cold: gmin, trtol=3, 100 ns (C)              VDD/2 stopped at 0.12 us
-modes VDD/2, ff_cold, scratch copies (D), 100 ns:      stopped at 12.7 us (trtol 7, 1 pF), 23.4 us
-                                                       (1 pF, no gmin), 53.4 us (trtol 3, 1 pF),
-                                                       12.7 us (a 1 nA floor on the reference),
-                                                       0.16 us (trapezoidal), 13.9 us (trtol 1,
-                                                       chgtol 1e-13); trtol 1 ran through
-                                                       (25,300 points), and so did trtol 1 with
-                                                       KLU, in the same time
+modes VDD/2, ff_cold, scratch copies (C), 100 ns:      stopped at 12.7 us (trtol 7, 1 pF), 23.4 us
+                                                       (1 pF, no gmin) and 53.4 us (trtol 3, 1 pF)
+                                                       with gmin unless said, and at 12.7 us with
+                                                       a 1 nA floor on the reference
+modes VDD/2, ff_cold, copies (E), gmin, 100 ns         stopped at 0.16 us (trapezoidal) and
+                                                       13.9 us (trtol 1, chgtol 1e-13); trtol 1
+                                                       ran through (25,300 points), and so did
+                                                       trtol 1 with KLU, in the same time
 modes, four corners: gmin, trtol=1, 100 ns (E)         ran through (signoff run), 23,200 to 25,300
                                                        points, every row met
 modes, four corners: gmin, trtol=2, 100 ns (E)         VDD-0.05 V stopped at tt at 24.9 us
-modes, testmux, testpin, four corners: trtol=1, no     ran through, with the same switch peaks and
-gmin, 100 ns (200 ns for testmux) (E)                  the clamp at 0.003 nA to 0.021 nA
+modes, testmux, testpin, four corners: trtol=1 (E)     ran through without gmin (100 ns, 200 ns
+                                                       for testmux), with the same switch peaks
+                                                       and the clamp at 0.003 nA to 0.021 nA
 =====================================================  ==============================================
 
-Scratch copies of the VDD/2 deck at ff_cold cut at 40 us (mux D, gmin,
+Scratch copies of the VDD/2 deck at ff_cold cut at 40 us (mux E, gmin,
 trtol 7) stopped at 13.8 us; removing the hold's diode, driving the holds in a
 nanosecond, or putting 200 fF on nstarve and pstarve each let that copy
 through, while 1 pF there, ordinary detectors or a stronger latch sink did

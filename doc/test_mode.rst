@@ -310,8 +310,8 @@ records/modes_matrix_table.md). Each deck had 110,000 to 119,000 time points
 and took 1,280 s to 1,370 s of CPU time four at a time, or 2,290 s to 2,390 s
 eight at a time. 36 of the 39 rows were met. The switch paths stayed at or
 below 10.95 uA through every change (ff_cold, 0.05 V and VDD/2, 10 ns after
-010 to 100, as the N copy's cascode gate rises beside the N tail that MSWN
-carries) and at or below 10.14 uA at VDD-0.05 V. The supply current 5 us
+010 to 100, where the N copy turns on while MSWN still carries the N tail;
+that peak was not examined further) and at or below 10.14 uA at VDD-0.05 V. The supply current 5 us
 after each change was within 0.02 % of its settled value at tt, ss_hot and
 ss_cold, but not at ff_cold: there the register came up in 010 when dvdd
 returned with tm_rst_n high, and 5 us after dvdd began to rise the supply
