@@ -815,9 +815,9 @@ switch gates. The mux now acts on vswn and vswp themselves, which stay wired
 to their switch gates in every mode (Test mode, section Test mux). Each
 reference is fed by a current source on one side and capped by its
 eleven-unit replica on the other, so a pull never carries more than about
-1.1 Ib. Each mux below was run with ``signoff sim`` (input stage extracted,
-the other blocks on their schematics) in the testmux deck and the three modes
-decks; the switch peak is the largest current of either switch path over
+1.1 Ib. Each mux below was run with ``signoff sim`` in the testmux deck, which
+includes every block from its schematic, and in the three modes decks (input
+stage extracted, the other blocks on their schematics); the switch peak is the largest current of either switch path over
 every change of the modes sequence, against at most 11 uA.
 
 A. Holds as plain switches (hold_n 2/4 NMOS from vswn to avss, hold_p 4/2
@@ -873,7 +873,7 @@ at most 1.22 nA, pull leakage at most 0.029 nA). The modes and testpin rows
 and the full run are given under Test-mode decks on gear and in the datasheet.
 
 The levels reached: vswp is forced to 0.32 V to 0.45 V in 001 and vswn to
-0.28 V to 0.37 V below avdd in 010 (testmux deck, four corners), short of the
+0.28 V to 0.37 V below avdd in 010 (testmux deck, schematic, four corners), short of the
 rail as planned, with the starved pair's current at most 0.002 uA in every
 window.
 

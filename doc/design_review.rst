@@ -415,7 +415,7 @@ are this project's.
        000, 010 to 001 and a reset from 010 (same figures); row
        testmux_order holds the sensed end of each hold (the forced reference
        back before the hold counts as off: 467 ns to 579 ns at the four
-       corners, testmux deck).
+       corners, testmux deck on the schematic).
    * - R19
      - With the shifters and pull stacks in normal mode, gmin and source
        stepping failed where kunra_core converges.
@@ -425,7 +425,8 @@ are this project's.
        normal mode the product differs only by four off devices; every bench
        of the whole top starts from zero supplies.
      - Row testmux_pull_leak (leakage of the four pulls into the references in
-       normal mode, at most 1 nA at every corner): 0.016 nA to 0.028 nA. The
+       normal mode, at most 1 nA at every corner): 0.016 nA to 0.028 nA
+       (testmux deck on the schematic, ``.ci/run``). The
        idd bench now ramps its supplies from zero as the ramp bench does; the
        ramp, idd, power-up and test-mode decks run the shipped netlist at the
        four corners.

@@ -130,8 +130,9 @@ vswn, 6/1 PMOS on vswp) and holds its reference within about 30 mV of the rail.
 A force is one tail unit on vswp and two on vswn, just above the spare current
 of the branch, so the forced reference walks over one to three microseconds
 and stops short of its rail (vswp at 0.32 V to 0.45 V in 001, vswn 0.28 V to
-0.37 V below avdd in 010), which still turns its switch fully on inside the
-code's window.
+0.37 V below avdd in 010; testmux deck on the schematic at the four corners,
+``signoff sim``), which still turns its switch fully on inside the code's
+window.
 
 The order of each single-pair code is hold, then force; on leaving, the force
 is released first, and the hold ends only once the forced reference is back.
@@ -258,7 +259,13 @@ its flops find. The post-processing reads that code from the mode lines and
 judges the amplifier in the mode that the mux makes of it.
 
 Before dvdd arrives nothing is judged, and no row holds the amplifier's own
-start-up.
+start-up. In the ``.ci/run`` of this release (input stage extracted) the
+switch paths at VDD/2 passed 1.1 Ib there, at 11.5 uA to 11.6 uA at tt, ss_hot
+and ff_cold and 12.8 uA at ss_cold, between 1.9 us and 2.7 us, while the
+reference rose and the amplifier started; at 0.05 V they stayed at or below
+9.9 uA, and at VDD-0.05 V at or below 10.4 uA apart from 11.02 uA for an
+instant at ff_cold. Whether the mux's own start-up state (the P hold's latch
+begins set, with every node at zero) adds to that window was not examined.
 
 =========================  =============================================================
 Row group                  Holds at every corner
@@ -319,7 +326,7 @@ current was still 5.40 %, 5.38 % and 6.54 % off at 0.05 V, VDD/2 and
 VDD-0.05 V (at most 2 %). Entering 010 at ff_cold takes about 4.5 us: hp_b
 falls through the dead range of the hold on 60 nA, the P force waits for hp_b
 to pass half avdd, 2.6 us after the change, and vswn then walks for about 2 us
-(testmux deck at ff_cold); the same entry by a load settles within 5 us, and
+(testmux deck on the schematic at ff_cold, ``signoff sim``); the same entry by a load settles within 5 us, and
 dvdd's own rise adds about 1 us before the register's lines move. A force that
 waits only until the hold carries a few Ib, and a faster hold turn-on, are the
 next changes; signoff/pending keeps the row open. The full matrix of codes

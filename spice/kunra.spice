@@ -34,8 +34,7 @@ xmux avdd avss n_only_hv n_only_hv_b p_only_hv p_only_hv_b p_copy_hv p_copy_hv_b
 * analog blocks alone, the netlist of normal mode, for the benches of the
 * amplifier: with the shifters and the mux beside it, gmin and source stepping
 * move the logic nodes and the pulls conduct on the way, and the operating point
-* failed at tt and ss_cold where this netlist converges (design notes, section
-* Operating point of the shipped netlist)
+* failed at tt and ss_cold where this netlist converges (design review, R19)
 * the references and the logic bias lines are ports, for the mux in kunra_testcore
 .subckt kunra_core avdd avss ibias inp inn out
 + sense_swn sense_swp sense_mn sense_mp sense_tn sense_tp gcn gcp tcn tcp ncc pcc
