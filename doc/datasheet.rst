@@ -39,23 +39,23 @@ resistor of about 4 kOhm.
 Pins
 ----
 
-==========  =========  ======================  ==============================================
-Pin         Direction  Level                   Function
-==========  =========  ======================  ==============================================
-avdd        supply     3.0 V to 3.6 V          analog supply
-avss        supply     0 V                     analog and logic ground
-dvdd        supply     1.08 V to 1.32 V        test register supply, may be absent
-ibias       input      10 uA sunk              reference current
-inp         input      avss to avdd            non-inverting input
-inn         input      avss to avdd            inverting input
-out         output     0.1 V to avdd-0.1 V     amplifier output, 2 pF load
-atest       analog     0.5 V to 2.5 V          tail-current copy in codes 011 and 100, open otherwise
-tm_rst_n    input      dvdd logic              test register reset, active low
-tm_clk      input      dvdd logic              test register clock, up to 10 MHz
-tm_din      input      dvdd logic              serial code, most significant bit first
-tm_upd      input      dvdd logic              low to shift, high to load the mode
-tm_dout     output     dvdd logic              serial readback
-==========  =========  ======================  ==============================================
+==========  =========  ================================================  ======================================================
+Pin         Direction  Level                                             Function
+==========  =========  ================================================  ======================================================
+avdd        supply     3.0 V to 3.6 V                                    analog supply
+avss        supply     0 V                                               analog and logic ground
+dvdd        supply     1.08 V to 1.32 V                                  test register supply, may be absent
+ibias       input      10 uA sunk                                        reference current
+inp         input      avss to avdd                                      non-inverting input
+inn         input      avss to avdd                                      inverting input
+out         output     0.1 V to avdd-0.1 V at the four sign-off corners  amplifier output, 2 pF load
+atest       analog     0.5 V to 2.5 V                                    tail-current copy in codes 011 and 100, open otherwise
+tm_rst_n    input      dvdd logic                                        test register reset, active low
+tm_clk      input      dvdd logic                                        test register clock, up to 10 MHz
+tm_din      input      dvdd logic                                        serial code, most significant bit first
+tm_upd      input      dvdd logic                                        low to shift, high to load the mode
+tm_dout     output     dvdd logic                                        serial readback
+==========  =========  ================================================  ======================================================
 
 Operating conditions
 --------------------
@@ -110,7 +110,9 @@ input past both rails. The rows Output range, low end and high end give the
 ends that the gain reaches at each corner. In ``signoff sim
 signoff/kunra.toml swing`` at the four corners (input stage extracted) the
 narrowest range was 0.064 V to VDD-0.092 V, at ss_hot, so the pin table's
-range holds at every corner.
+range holds at those four corners. It fails at 85 C with fast transistors at
+3.0 V and 3.6 V and with typical transistors at 3.6 V, where the high end is
+more than 0.1 V below avdd.
 
 In the middle of the common-mode range each pair device runs at a gm/Id near
 10 V^-1, an inversion coefficient near 6, which is moderate rather than the

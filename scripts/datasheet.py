@@ -57,13 +57,19 @@ ELECTRICAL = [
     ("Output range, gain within 1 %, high end", "V", "swing", "swing_high_v", 1, 3, "extracted, sim"),
     ("Follower error on the rail-to-rail ramp", "mV", "ramp", "ramp_err_mv", 1, 2, "extracted"),
     ("Start-up to 12 mV after avdd ramps", "us", "powerup", "settle_us", 1, 2, "extracted"),
-    ("Supply current, largest of three inputs", "uA", "idd", "idd_ua", 1, 1, "extracted"),
+    ("Supply current, largest at 0.05 V, VDD/2 and VDD-0.05 V", "uA", "idd", "idd_ua", 1, 1, "extracted"),
     ("Tail copy error, N, pin 0.5 V to 2.5 V", "%", "copy", "copy_n_err_pct", 1, 2, "extracted"),
     ("Tail copy error, P, pin 0.5 V to 2.5 V", "%", "copy", "copy_p_err_pct", 1, 2, "extracted"),
     ("Model GBW against transistors, worst", "%", "model", "gbw_error_pct", 1, 2, "model"),
     ("Model phase margin against transistors, largest difference", "deg", "model", "pm_error_deg", 1, 2, "model"),
     ("Model slew rate against transistors, worst", "%", "model", "slew_error_pct", 1, 2, "model"),
 ]
+
+# the idd bench reads three inputs only; the sentence under the electrical table says where the
+# supply current is higher
+SUPPLY_NOTE = ("In the upper part of the input range, where the P tail is steered into the N pair,"
+               " the supply current is higher than at those three inputs and close to that of"
+               " code 001 in the test mode table.")
 
 # test mode at VDD/2 with the register acting at transistor level
 TESTMODE = [
@@ -245,6 +251,8 @@ def main():
             " signoff run signoff/kunra.toml",
             "",
             table(["Parameter", "Unit"] + list(CORNERS) + ["View"], rows),
+            "",
+            SUPPLY_NOTE,
             "",
             ".. mismatch rows",
             "",

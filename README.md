@@ -52,7 +52,7 @@ stage follow.
 | dvdd | supply | 1.08 V to 1.32 V | test register supply |
 | ibias | input | 10 uA into the pin | reference current from the system |
 | inp, inn | input | avss to avdd | non-inverting and inverting inputs |
-| out | output | 0.1 V to avdd-0.1 V | amplifier output, 2 pF load |
+| out | output | 0.1 V to avdd-0.1 V at the four sign-off corners | amplifier output, 2 pF load |
 | atest | analog | 0.5 V to 2.5 V | tail-current copy in test mode |
 | tm_rst_n, tm_clk, tm_din, tm_upd | input | dvdd logic | test register reset, clock, serial data, update |
 | tm_dout | output | dvdd logic | serial readback |
@@ -96,7 +96,7 @@ Offset uses 200 mismatch samples at ss_cold (the locked rows take the first 40) 
 | Offset sigma at 0.1 V, VDD/2, VDD-0.1 V, 40 samples | at most 3 mV | 1.52, 1.58, 1.98 mV | ss_cold | input stage extracted |
 | Offset sigma at 0.1 V, VDD/2, VDD-0.1 V, 200 samples (own rows) | at most 2.4 mV | 1.44, 1.75, 2.10 mV | ss_cold | input stage extracted |
 | Follower DC error, 0.15 V to VDD-0.15 V, 40 samples | at most 12 mV | 4.53 mV | ss_cold, sample 11 | input stage extracted |
-| Supply current, reference included | at most 350 uA | 250.5 uA | tt | input stage extracted |
+| Supply current, reference included, inputs 0.05 V, VDD/2 and VDD-0.05 V | at most 350 uA | 250.5 uA | tt | input stage extracted |
 | Follower error on the 200 us ramp | at most 12 mV | 1.33 mV at tt, 1.41 mV worst | ff_cold | input stage extracted |
 | Start-up after avdd ramps in 10 us | at most 20 us | 1.04 us | ss_cold | input stage extracted |
 | Input-stage gm maximum over minimum (review R2) | at most 1.35 | 1.214 | tt | extracted |
@@ -123,6 +123,10 @@ Offset uses 200 mismatch samples at ss_cold (the locked rows take the first 40) 
 | Leakage of the four mux pulls into vswn and vswp in normal mode (own row, review R19) | at most 1 nA | 0.028 nA | ss_hot | schematic |
 | Mode lines and tm_dout with dvdd absent (own row, review F9) | at most 0.2 V | 0.014 V | ff_cold | register at transistor level |
 | Test-pin copy error, pin 0.5 V to 2.5 V, stretch | at most 5 % | 2.33 % | ff_cold | input stage extracted |
+
+In the upper part of the input range, where the P tail is steered into the N
+pair, the supply current is higher than at those three inputs and close to
+that of code 001 in the test mode table.
 
 Against the schematic of the input stage (`signoff sim signoff/kunra.toml loop
 offset --schematic`), the extracted core lowers GBW by 0.5 % to 1.8 % and
