@@ -999,3 +999,9 @@ the layout and the input-stage configuration the other 33.5. The budget is
 missed by 4.8 CPU-minutes, and signoff/pending keeps it open. The modes decks
 carry the trtol=1 that every one of them needs to run through: with trtol=2
 they had about a quarter fewer points, and one of them stopped.
+
+A second ``.ci/run`` on a clean clone, under the same conditions, after a
+change to the documents alone, passed and printed 127.8 CPU-minutes (64.1
+minutes). The modes decks took 69.5 of them (287 s to 389 s each) and the rest
+58.3, so two runs of the same circuits differ by more than a fifth, and the
+budget is missed in both.

@@ -199,11 +199,12 @@ CI runs `.ci/run`, which installs the distribution's tools and the Python
 packages that it uses, runs `make test`, and ends by printing the CPU time
 that it used, which must stay under 100 CPU-minutes so that CI fits a machine
 with two cores. `make test` runs signoff two benches at a time (JOBS in the
-Makefile), as such a machine would. The last run on a clean clone, in a fresh
-virtual environment with an empty HOME and nothing else on this machine,
-passed and took 104.8 CPU-minutes in 53.7 minutes, so the budget is missed by
-4.8 CPU-minutes and stays on the pending list; the twelve modes decks took
-63.4 of them (Design notes, section CPU time of CI).
+Makefile), as such a machine would. The last two runs on a clean clone, each in
+a fresh virtual environment with an empty HOME and nothing else on this
+machine, passed on the same circuits and took 104.8 CPU-minutes in 53.7
+minutes and 127.8 CPU-minutes in 64.1 minutes, so the budget is missed and
+stays on the pending list; the twelve modes decks took 63.4 and 69.5 of them
+(Design notes, section CPU time of CI).
 
 `signoff` is the project's sign-off tool and is required to run the tests. It
 supplies the models, corners, seeds and cells to every bench, judges each
